@@ -10,21 +10,16 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BLOCKS = iref_source sc_interface inversion_mirror dac_steer dac_array \
          comparator drivers
 
-SCHEMATICS = $(BLOCKS:%=design/%.sch)
 NETLISTS   = $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all build schematics netlists demo check test signoff
+.PHONY: all build netlists demo check test signoff
 all: build
 build: netlists cosim
 
 # ----------------------------------------------------------------------------
-# Schematics and netlists
+# Netlists of the leaf schematics
 # ----------------------------------------------------------------------------
-schematics: $(SCHEMATICS)
 netlists: $(NETLISTS)
-
-design/%.sch: design/src/%.py tools/xsch.py
-	$(PYTHON) design/src/$*.py design
 
 # xschem comments out the top cell's .subckt lines, so they are restored here.
 # Runs started together need a .xschem folder and an in-memory undo buffer.

@@ -16,7 +16,7 @@ The bench supplies the reference current, the 10 kHz clock and the electrode.
  clk, rst_n --> sar_logic (SystemVerilog, d_cosim) --> drivers (level shifters, buffers) --> S1..S6, DAC bits   <-- comp
 ```
 
-The blocks are listed below, each an xschem schematic in design/ generated from its source in design/src/.
+The blocks are listed below. Each is an xschem schematic in design/, which is its source, with rows of identical units as instance vectors.
 
 | Block | Domain | Function |
 |---|---|---|
