@@ -40,7 +40,7 @@ vdb0 db0 0 {vdd}
 
 xsteer  vdd 0 ref bias d7 d6 d5 d4 d3 d2 d1 d0 db7 db6 db5 db4 db3 db2 db1 db0
 +       out vdd gate b7 b6 b5 b4 b3 b2 b1 b0 bref dac_steer
-xarray  0 gate b7 b6 b5 b4 b3 b2 b1 b0 bref dac_array
+xarray  0 gate b7 b6 b5 b4 b3 b2 b1 b0 bref vdd dac_array
 
 .control
 set num_threads=1

@@ -39,7 +39,7 @@ xsteer  vdd 0 ref bias
 +       out vdd line_steer b7 b6 b5 b4 b3 b2 b1 b0 bref dac_steer
 vprobe  line_array line_steer dc 0 ac 0
 iprobe  0       line_array dc 0 ac 0
-xarray  0 line_array b7 b6 b5 b4 b3 b2 b1 b0 bref dac_array
+xarray  0 line_array b7 b6 b5 b4 b3 b2 b1 b0 bref vdd dac_array
 
 .save v(line_array) v(line_steer) i(vprobe) i(vrefm) i(vdd) i(vout)
 .save v(ref) v(bref) v(b7) v(xsteer.helper) v(bias) v(xsteer.sink)

@@ -16,6 +16,7 @@ C {opin.sym} -400 210 0 0 {name=p8 lab=b2}
 C {opin.sym} -400 240 0 0 {name=p9 lab=b1}
 C {opin.sym} -400 270 0 0 {name=p10 lab=b0}
 C {opin.sym} -400 300 0 0 {name=p11 lab=bref}
+C {opin.sym} -400 330 0 0 {name=p12 lab=bh}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB7[127:0]
 model=nfet_01v8
 spiceprefix=X
@@ -152,7 +153,7 @@ C {lab_pin.sym} 1060 230 0 1 {name=l33 sig_type=std_logic lab=bref}
 C {lab_pin.sym} 1020 260 0 0 {name=l34 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1060 290 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 260 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 260 0 0 {name=MS0
+C {sky130_fd_pr/nfet_01v8.sym} 1560 260 0 0 {name=MH
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -163,7 +164,8 @@ ad=2.9
 as=2.9
 pd=20.58
 ps=20.58}
-C {lab_pin.sym} 1580 230 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 230 0 1 {name=l37 sig_type=std_logic lab=bh}
+T {unit for the half-LSB offset} 1620 300 0 0 0.25 0.25 {}
 C {lab_pin.sym} 1540 260 0 0 {name=l38 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1580 290 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 260 0 1 {name=l40 sig_type=std_logic lab=vss}

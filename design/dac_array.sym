@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 200 {}
+B 4 -100 -20 100 220 {}
 T {@symname} -90 -40 0 0 0.3 0.3 {}
-T {@name} -90 205 0 0 0.25 0.25 {}
+T {@name} -90 225 0 0 0.25 0.25 {}
 B 5 117.5 -2.5 122.5 2.5 {name=vss dir=inout}
 L 4 120 0 100 0 {}
 T {vss} 95 -6 0 1 0.2 0.2 {}
@@ -43,3 +43,6 @@ T {b0} 95 154 0 1 0.2 0.2 {}
 B 5 117.5 177.5 122.5 182.5 {name=bref dir=out}
 L 4 120 180 100 180 {}
 T {bref} 95 174 0 1 0.2 0.2 {}
+B 5 117.5 197.5 122.5 202.5 {name=bh dir=out}
+L 4 120 200 100 200 {}
+T {bh} 95 194 0 1 0.2 0.2 {}
