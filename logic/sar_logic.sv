@@ -20,11 +20,15 @@ module sar_logic (
     localparam logic [3:0] BIT7   = 4'd1;
     localparam logic [3:0] BIT0   = 4'd8;
     localparam logic [3:0] PLATES = 4'd9;
+    localparam logic [3:0] WARM   = 4'd10;
+    localparam logic [3:0] SETTLE = 4'd11;
+    localparam logic [3:0] IDLE   = 4'd12;
 
     logic [3:0] cycle;
     logic [3:0] next_cycle;
     logic       deciding;
     logic       phi1_q;
+    logic       phi1_fall;
     logic       phi34_q;
     logic [7:0] trial_q;
     logic       phi0_rise;
@@ -32,14 +36,26 @@ module sar_logic (
     logic       phi2_rise;
     logic       phi2_fall;
 
-    assign next_cycle = (cycle == PLATES) ? CHARGE : cycle + 4'd1;
+    // After reset the converter runs one warm-up track (WARM), hold (SETTLE)
+    // and plate reset before its first charge cycle, so the held currents
+    // and the DAC reference loop are already up when the first conversion
+    // starts. This is not a conversion and gives no code.
+    always_comb begin
+        case (cycle)
+            PLATES:  next_cycle = CHARGE;
+            IDLE:    next_cycle = WARM;
+            WARM:    next_cycle = SETTLE;
+            SETTLE:  next_cycle = PLATES;
+            default: next_cycle = cycle + 4'd1;
+        endcase
+    end
 
     // cycle counter and phases on the rising edge
-    // Reset parks the counter in the plate-reset cycle, so the first rising
-    // edge after release starts a charge cycle.
+    // Reset parks the counter in IDLE, so the first rising edge after
+    // release starts the warm-up.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            cycle     <= PLATES;
+            cycle     <= IDLE;
             deciding  <= 1'b0;
             phi0_rise <= 1'b0;
             phi1_q    <= 1'b1;
@@ -48,8 +64,9 @@ module sar_logic (
         end else begin
             cycle     <= next_cycle;
             deciding  <= (next_cycle >= BIT7) && (next_cycle <= BIT0);
-            phi0_rise <= (next_cycle == CHARGE) || (next_cycle == BIT7);
-            phi1_q    <= (next_cycle == CHARGE);
+            phi0_rise <= (next_cycle == CHARGE) || (next_cycle == BIT7) ||
+                         (next_cycle == WARM) || (next_cycle == SETTLE);
+            phi1_q    <= (next_cycle == CHARGE) || (next_cycle == WARM);
             phi2_rise <= (next_cycle == PLATES);
             phi34_q   <= (next_cycle == PLATES);
         end
@@ -59,19 +76,25 @@ module sar_logic (
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phi0_fall <= 1'b1;
+            phi1_fall <= 1'b1;
             phi2_fall <= 1'b1;
         end else begin
-            phi0_fall <= (cycle != BIT7);
+            phi0_fall <= (cycle != BIT7) && (cycle != SETTLE);
+            phi1_fall <= (cycle == CHARGE) || (cycle == WARM);
             phi2_fall <= (cycle == PLATES);
         end
     end
 
+    // S5 and S6 close only at the falling edge of the charge cycle. Until
+    // then the hold nodes keep the last conversion's currents, which hold
+    // the DAC reference still while the diodes come up from the plate reset.
+    //
     // Each phase is the AND of one rising-edge and one falling-edge register,
     // which never change together, so the outputs cannot glitch. Reset also
     // forces the safe state directly, because a register that powers up in
     // reset sees its first reset edge only with the first clock edge.
     assign phi0    = rst_n & phi0_rise & phi0_fall;
-    assign phi1    = ~rst_n | phi1_q;
+    assign phi1    = ~rst_n | (phi1_q & phi1_fall);
     assign phi2    = ~rst_n | (phi2_rise & phi2_fall);
     assign phi34   = ~rst_n | phi34_q;
     assign trial   = trial_q & {8{rst_n}};
@@ -91,7 +114,7 @@ module sar_logic (
             valid <= 1'b0;
             case (cycle)
                 CHARGE: trial_q <= 8'b1000_0000;
-                PLATES: trial_q <= 8'd0;
+                PLATES, WARM, SETTLE, IDLE: trial_q <= 8'd0;
                 default: begin
                     trial_q <= decide(trial_q, comp, BIT0 - cycle);
                     if (cycle == BIT0) begin

@@ -38,7 +38,7 @@ module tb_sar_logic;
         for (cycle = 0; cycle < 10; cycle = cycle + 1) begin
             #(PERIOD / 4);
             case (cycle)
-                0:       expect_phases("charge, clk high", 5'b11001);
+                0:       expect_phases("charge, clk high", 5'b10001);
                 1:       expect_phases("bit 7, clk high", 5'b10001);
                 9:       expect_phases("plates, clk high", 5'b00101);
                 default: expect_phases("bit, clk high", 5'b00001);
@@ -56,6 +56,26 @@ module tb_sar_logic;
             #(PERIOD / 4);
         end
         conversions = conversions + 1;
+    endtask
+
+    // warm-up after release: track, hold and plate reset, with no trial
+    task automatic warm_up();
+        integer cycle;
+        logic [4:0] high [3];
+        logic [4:0] low [3];
+        high = '{5'b11001, 5'b10001, 5'b00101};
+        low  = '{5'b11001, 5'b00001, 5'b00111};
+        for (cycle = 0; cycle < 3; cycle = cycle + 1) begin
+            #(PERIOD / 4);
+            expect_phases($sformatf("warm-up %0d, clk high", cycle), high[cycle]);
+            #(PERIOD / 2);
+            expect_phases($sformatf("warm-up %0d, clk low", cycle), low[cycle]);
+            if (trial !== 8'd0 || valid !== 1'b0) begin
+                $display("FAIL warm-up %0d: trial %b valid %b", cycle, trial, valid);
+                failures = failures + 1;
+            end
+            #(PERIOD / 4);
+        end
     endtask
 
     // code check one quarter period after the registering edge
@@ -77,9 +97,10 @@ module tb_sar_logic;
             failures = failures + 1;
         end
 
-        // release between edges; the first rising edge starts a charge
+        // release between edges; the first rising edge starts the warm-up
         rst_n = 1'b1;
         @(posedge clk);
+        warm_up();
         for (value = 0; value < 256; value = value + 1)
             convert(value + 0.5);
         convert(255.99);

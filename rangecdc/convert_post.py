@@ -4,16 +4,127 @@
 """Reads the case list that a converter deck writes into its run folder.
 
 Each line of the list is: label, Cs in farad, Cr in farad, raw file name.
-The raw file holds time, v(code7) .. v(code0) and v(valid).
+The raw file holds time, v(code7) .. v(code0) and v(valid), and for the DAC
+settling figure the trial bits, the comparator reset, the track phase and
+the drain current of each bit cascode.
 """
 import argparse
 import os
 import sys
 
+import numpy as np
+
 from rangecdc.codes import CodeError, decode, error_lsb, ideal_code, worst
 from rangecdc.rawfile import RawFileError, read_raw
 
 CONVERSIONS = 2
+BITS = 8
+TRIAL = "v(xbench.trial{bit})"
+BIT_CURRENT = "i(@m.xbench.xcore.xsteer.xmc{bit}.msky130_fd_pr__nfet_01v8[id])"
+INTEGRATE = "v(xbench.cmp_rst)"
+TRACK = "v(xbench.phi1)"
+SETTLED_SPAN = 20e-6
+UNITS = 2 ** BITS - 1
+
+
+def _vector(waves, name, label):
+    try:
+        return np.asarray(waves[name], dtype=float)
+    except KeyError as error:
+        raise CodeError(f"{label}: missing vector {error}") from error
+
+
+def _low_intervals(time, signal, threshold):
+    """(start, end) of every stretch below the threshold that begins and
+    ends inside the record."""
+    low = signal < threshold
+    intervals = []
+    start = None
+    for index in np.flatnonzero(low[1:] != low[:-1]) + 1:
+        if low[index]:
+            start = time[index]
+        elif start is not None:
+            intervals.append((start, time[index]))
+            start = None
+    return intervals
+
+
+def _rises(time, signal, threshold):
+    high = signal > threshold
+    return list(time[1:][high[1:] & ~high[:-1]])
+
+
+def _mean(time, signal, start, end):
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    values = np.interp(points, time, signal)
+    return float(np.trapezoid(values, points) / (end - start))
+
+
+def settle_errors(waves, vdd, label="record", conversions=CONVERSIONS):
+    """Trial-current error in every integrate window, in LSB.
+
+    The trial current is the sum of the bit currents whose trial bit is set.
+    Its settled value is taken with the DAC reference loop settled on the
+    same held currents: each bit current averaged over the 20 us before the
+    track switches close again after the conversion's last decision. Until
+    then the hold nodes keep this conversion's currents, and by then the
+    loop has run 150 us without a decision. The LSB is the settled unit
+    current, the sum of the settled bit currents over 255. Each window's
+    error is the mean over the window (clock low, comparator integrating),
+    because the comparator integrates the net current. Returns one list of
+    eight errors per conversion and the worst instantaneous error.
+    """
+    time = _vector(waves, "time", label)
+    trials = [_vector(waves, TRIAL.format(bit=bit), label) for bit in range(BITS)]
+    currents = [_vector(waves, BIT_CURRENT.format(bit=bit), label)
+                for bit in range(BITS)]
+    integrate = _vector(waves, INTEGRATE, label)
+    track = _vector(waves, TRACK, label)
+    bits = [_vector(waves, f"v(code{bit})", label) for bit in range(7, -1, -1)]
+    valid = _vector(waves, "v(valid)", label)
+
+    edges = [edge for edge, _ in decode(time, bits, valid, vdd)]
+    if len(edges) < conversions:
+        raise CodeError(f"{label}: {len(edges)} conversions, expected {conversions}")
+    windows = _low_intervals(time, integrate, vdd / 2)
+    track_rises = _rises(time, track, vdd / 2)
+
+    results = []
+    peak = 0.0
+    previous = -np.inf
+    for edge in edges[:conversions]:
+        mine = [(start, end) for start, end in windows
+                if previous < start and end <= edge]
+        if len(mine) != BITS:
+            raise CodeError(f"{label}: {len(mine)} integrate windows before "
+                            f"the code at {edge:g} s, expected {BITS}")
+        after = [rise for rise in track_rises if rise > edge]
+        if not after or after[0] - SETTLED_SPAN < edge:
+            raise CodeError(f"{label}: the record ends before the track "
+                            f"phase after the code at {edge:g} s")
+        settled = [_mean(time, current, after[0] - SETTLED_SPAN, after[0])
+                   for current in currents]
+        unit = abs(sum(settled)) / UNITS
+        if not unit > 0:
+            raise CodeError(f"{label}: no settled DAC current")
+        errors = []
+        for start, end in mine:
+            middle = 0.5 * (start + end)
+            levels = [float(np.interp(middle, time, trial)) for trial in trials]
+            if any(0.2 * vdd < level < 0.8 * vdd for level in levels):
+                raise CodeError(f"{label}: a trial bit is not at a logic level "
+                                f"at {middle:g} s")
+            on = [bit for bit in range(BITS) if levels[bit] > vdd / 2]
+            error = sum(currents[bit] - settled[bit] for bit in on) \
+                if on else np.zeros_like(time)
+            errors.append(_mean(time, error, start, end) / unit)
+            inside = (time >= start) & (time <= end)
+            if on and inside.any():
+                peak = max(peak, float(np.max(np.abs(error[inside]))) / unit)
+        results.append(errors)
+        previous = edge
+    return results, peak
 
 
 def read_cases(path):
@@ -46,12 +157,21 @@ def case_codes(folder, raw, vdd):
     return [code for _, code in decode(time, bits, valid, vdd)]
 
 
-def measure(folder, cases_file, vdd):
+def measure(folder, cases_file, vdd, settle=False):
     """Lines of figures for every case, and the codes by label."""
     lines = []
     errors = []
+    settles = []
+    peaks = []
     codes_by_label = {}
     for label, cs, cr, raw in read_cases(os.path.join(folder, cases_file)):
+        if settle:
+            waves = read_raw(os.path.join(folder, raw))
+            windows, peak = settle_errors(waves, vdd, label)
+            case_worst = worst([e for conversion in windows for e in conversion])[0]
+            settles.append(case_worst)
+            peaks.append(peak)
+            lines.append(f"dac_settle_lsb_{label} = {case_worst:.3f}")
         codes = case_codes(folder, raw, vdd)
         if len(codes) < CONVERSIONS:
             raise CodeError(f"{label}: {len(codes)} conversions, "
@@ -67,6 +187,9 @@ def measure(folder, cases_file, vdd):
             errors.append(error)
             lines.append(f"error_lsb_{label}_{number} = {error:.3f}")
     lines.append(f"error_lsb = {worst(errors)[0]:.3f}")
+    if settle:
+        lines.append(f"dac_settle_peak_lsb = {worst(peaks)[0]:.3f}")
+        lines.append(f"dac_settle_lsb = {worst(settles)[0]:.3f}")
     return lines, codes_by_label
 
 
@@ -78,9 +201,11 @@ def main(argv=None):
                         default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
     parser.add_argument("--shift", nargs=2, metavar=("LOW", "HIGH"),
                         help="also print code_shift_lsb between two labels")
+    parser.add_argument("--settle", action="store_true",
+                        help="also print the DAC settling error dac_settle_lsb")
     args = parser.parse_args(argv)
     try:
-        lines, codes = measure(args.folder, args.cases, args.vdd)
+        lines, codes = measure(args.folder, args.cases, args.vdd, args.settle)
         if args.shift:
             low, high = args.shift
             if low not in codes or high not in codes:

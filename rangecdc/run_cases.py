@@ -23,6 +23,8 @@ set numdgt=10
 set ngbehavior=hsa
 """
 PARALLEL_RUNS = 3
+FULL_SCALE = 256
+CARRY_OFFSET = 0.3
 ERROR_LINE = re.compile(r"^\s*Error\b|fatal|aborted|timestep too small",
                         re.IGNORECASE | re.MULTILINE)
 
@@ -54,12 +56,51 @@ def parse_case(words):
 
 
 def case_deck(template, root, header, netlist, params):
+    """The deck with the corner and cells after its title, and the case
+    parameters last. ngspice keeps the last value of a parameter, so a case
+    overrides a default that the deck sets itself."""
     body = template.replace("$ROOT", root)
-    lines = body.splitlines()
-    title, rest = lines[0], lines[1:]
+    lines = body.rstrip("\n").splitlines()
+    if len(lines) < 2 or lines[-1].strip().lower() != ".end":
+        raise RunError("the case deck must end with .end")
+    title, rest, end = lines[0], lines[1:-1], lines[-1]
     setup = [f'.include "{header}"', f'.include "{netlist}"']
-    setup += [f".param {name}={value}" for name, value in params.items()]
-    return "\n".join([title] + setup + rest) + "\n"
+    values = [f".param {name}={value}" for name, value in params.items()]
+    return "\n".join([title] + setup + rest + values + [end]) + "\n"
+
+
+def corner_cr(folder, header, netlist):
+    """Cr of sc_interface's MIM capacitor at the corner, in farad."""
+    deck = "\n".join([
+        "* reference capacitor of sc_interface at this corner",
+        f'.include "{header}"', f'.include "{netlist}"',
+        "xsc" + " 0" * 20 + " sc_interface",
+        ".control", "op", "let crv = @c.xsc.xcr.c1[capacitance]",
+        'echo "$&crv" > case.txt', ".endc", ".end"]) + "\n"
+    fields = run_case(os.path.join(folder, "cr"), deck)
+    try:
+        value = float(fields[0])
+    except (IndexError, ValueError) as error:
+        raise RunError(f"Cr probe wrote {fields!r}") from error
+    if not 0.5e-12 < value < 2e-12:
+        raise RunError(f"Cr probe read {value:g} F")
+    return value
+
+
+def carry_cases(codes, cr, offset=CARRY_OFFSET, extra=None):
+    """Two electrodes for each code, whose equation (5) values sit offset
+    below and above the rounding threshold at code - 0.5."""
+    cases = []
+    for code in codes:
+        for side, sign in (("lo", -1), ("hi", 1)):
+            value = code - 0.5 + sign * offset
+            if not 0 < value < FULL_SCALE:
+                raise RunError(f"carry code {code} is out of range")
+            cs = cr * (FULL_SCALE + value) / (FULL_SCALE - value)
+            params = {"cs": f"{cs:.6e}"}
+            params.update(extra or {})
+            cases.append((f"c{code}{side}", params))
+    return cases
 
 
 def run_case(folder, deck):
@@ -90,10 +131,17 @@ def run_case(folder, deck):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("deck")
-    parser.add_argument("--case", nargs="+", action="append", required=True,
+    parser.add_argument("--case", nargs="+", action="append", default=[],
                         metavar="LABEL [NAME=VALUE ...]")
+    parser.add_argument("--carries", nargs="+", type=int, metavar="CODE",
+                        help="add electrodes either side of each code's carry, "
+                             "from the corner's own Cr")
+    parser.add_argument("--carry-param", nargs="+", default=[],
+                        metavar="NAME=VALUE", help="parameters of the carry cases")
     parser.add_argument("--measure", choices=("convert", "hold"), required=True)
     parser.add_argument("--shift", nargs=2, metavar=("LOW", "HIGH"))
+    parser.add_argument("--settle", action="store_true",
+                        help="also measure the DAC settling error")
     args = parser.parse_args(argv)
 
     try:
@@ -102,6 +150,12 @@ def main(argv=None):
         with open(args.deck) as handle:
             template = handle.read()
         cases = [parse_case(words) for words in args.case]
+        if args.carries:
+            extra = parse_case(["carry"] + args.carry_param)[1]
+            cases += carry_cases(args.carries,
+                                 corner_cr(folder, header, netlist), extra=extra)
+        if not cases:
+            raise RunError("no cases")
 
         def one(case):
             label, params = case
@@ -129,6 +183,8 @@ def main(argv=None):
     if args.measure == "convert":
         if args.shift:
             post += ["--shift"] + args.shift
+        if args.settle:
+            post += ["--settle"]
         return convert_post.main(post)
     return hold_post.main(post)
 

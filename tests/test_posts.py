@@ -63,6 +63,35 @@ def test_convert_fails_on_bad_case_line(cases, tmp_path):
     assert convert_post.main(["--folder", folder]) == 1
 
 
+def test_settle_known_answer(cases):
+    windows, peak = convert_post.settle_errors(
+        read_raw(os.path.join(cases, "settle_known.raw")), 1.8)
+    assert len(windows) == 2 and all(len(conversion) == 8 for conversion in windows)
+    assert windows[0][1] == pytest.approx(0.32, abs=0.005)
+    assert windows[1][0] == pytest.approx(-0.64, abs=0.005)
+    others = windows[0][:1] + windows[0][2:] + windows[1][1:]
+    assert max(abs(error) for error in others) < 0.005
+    assert peak == pytest.approx(0.64, abs=0.005)
+
+
+@pytest.mark.parametrize("first, second", [("settle_known.raw", "settle_reversed.raw"),
+                                           ("settle_reversed.raw", "settle_known.raw")])
+def test_settle_worst_is_order_free(cases, tmp_path, first, second):
+    text = f"a 5e-12 1e-12 {first}\nb 5e-12 1e-12 {second}\n"
+    folder = folder_with(cases, tmp_path, text, first, second)
+    lines, _ = convert_post.measure(folder, "convert.cases", 1.8, settle=True)
+    assert "dac_settle_lsb = 0.640" in lines
+    assert "dac_settle_lsb_a = 0.640" in lines and "dac_settle_lsb_b = 0.640" in lines
+
+
+@pytest.mark.parametrize("raw", ["settle_short.raw", "settle_truncated.raw",
+                                 "codes_ramp.raw"])
+def test_settle_fails_without_its_record(cases, tmp_path, capsys, raw):
+    folder = folder_with(cases, tmp_path, f"a 5e-12 1e-12 {raw}\n", raw)
+    assert convert_post.main(["--folder", folder, "--settle"]) == 1
+    assert "dac_settle_lsb" not in capsys.readouterr().out
+
+
 def test_hold_drift_known_answer(cases):
     change, held, lsb = hold_post.drift(read_raw(os.path.join(cases,
                                                               "hold_drift.raw")))

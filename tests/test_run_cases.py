@@ -19,15 +19,46 @@ def test_bad_cases_are_refused(words):
         run_cases.parse_case(words)
 
 
-def test_deck_gets_corner_cells_and_parameters_after_its_title():
-    template = "* title\n.include $ROOT/x.spice\nr1 a 0 1\n.end\n"
+def test_deck_gets_corner_and_cells_after_its_title_and_parameters_last():
+    template = "* title\n.include $ROOT/x.spice\n.param cs=1p\nr1 a 0 1\n.end\n"
     deck = run_cases.case_deck(template, "/root", "/h.spice", "/n.spice",
                                {"cs": "5p"})
     lines = deck.splitlines()
     assert lines[0] == "* title"
-    assert lines[1:4] == ['.include "/h.spice"', '.include "/n.spice"',
-                          ".param cs=5p"]
+    assert lines[1:3] == ['.include "/h.spice"', '.include "/n.spice"']
     assert ".include /root/x.spice" in lines
+    assert lines[-2:] == [".param cs=5p", ".end"]
+    assert lines.index(".param cs=1p") < lines.index(".param cs=5p")
+
+
+def test_deck_without_end_is_refused():
+    with pytest.raises(run_cases.RunError):
+        run_cases.case_deck("* title\nr1 a 0 1\n", "/r", "/h", "/n", {})
+
+
+def test_carry_electrodes_straddle_the_rounding_threshold():
+    cases = run_cases.carry_cases([64, 192], 1e-12, extra={"trst": "200u"})
+    labels = [label for label, _ in cases]
+    assert labels == ["c64lo", "c64hi", "c192lo", "c192hi"]
+    values = [float(params["cs"]) for _, params in cases]
+    # 256 (Cs - Cr)/(Cs + Cr) = 63.2, 63.8, 191.2, 191.8
+    assert values[0] == pytest.approx(1e-12 * 319.2 / 192.8, rel=1e-6)
+    assert values[1] == pytest.approx(1e-12 * 319.8 / 192.2, rel=1e-6)
+    codes = [256 * (cs - 1e-12) / (cs + 1e-12) for cs in values]
+    assert codes == pytest.approx([63.2, 63.8, 191.2, 191.8], abs=1e-4)
+    assert all(params["trst"] == "200u" for _, params in cases)
+
+
+def test_carry_electrodes_scale_with_the_corner_cr():
+    low = run_cases.carry_cases([128], 0.88e-12)
+    high = run_cases.carry_cases([128], 1.12e-12)
+    ratio = [float(h["cs"]) / float(l["cs"]) for (_, l), (_, h) in zip(low, high)]
+    assert ratio == pytest.approx([1.12 / 0.88] * 2, rel=1e-6)
+
+
+def test_carry_code_out_of_range_is_refused():
+    with pytest.raises(run_cases.RunError):
+        run_cases.carry_cases([0], 1e-12)
 
 
 def test_runs_outside_signoff_fail(monkeypatch, capsys):
