@@ -2,13 +2,14 @@
 * cdc_bench.inc  converter fixture: logic, electrode and bench sources
 * ----------------------------------------------------------------------------
 * The deck supplies vdd and vhv and the model sar_logic_model (d_cosim), and
-* sets the electrode with the parameter cs. Reset is held for the 950 us that
-* the DAC reference loop needs to warm up, so conversions start at 1 ms.
+* sets the electrode with the parameter cs and the end of reset with trst.
+* With the default reset the logic's five warm-up cycles end at 1 ms, where
+* the first conversion starts.
 
 .subckt cdc_fixture vdd vss iref_in top sense comp
 + phi0 phi1 phi2 phi34 cmp_rst trial7 trial6 trial5 trial4 trial3 trial2 trial1 trial0
 + code7 code6 code5 code4 code3 code2 code1 code0 valid
-+ cs=5p
++ cs=5p trst=450u
 
 * reference current with its source's own impedance
 iref   iref_in vss 51.2n
@@ -25,7 +26,7 @@ cpad_s sense vss 0.5p
 vclk   clk_src vss pulse(0 {vdd} 0 100n 100n 49.9u 100u)
 rclk   clk_src clk 1k
 cclk   clk vss 20f
-vrst   rst_src vss pwl(0 0 950u 0 950.1u {vdd})
+vrst   rst_src vss pwl(0 0 {trst} 0 {trst+0.1u} {vdd})
 rrst   rst_src rst_n 1k
 crst   rst_n vss 20f
 
@@ -66,10 +67,10 @@ acode [c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d valid_d]
 * Converter on the fixture
 * ----------------------------------------------------------------------------
 .subckt cdc_bench vhv vdd vss code7 code6 code5 code4 code3 code2 code1 code0 valid
-+ cs=5p
++ cs=5p trst=450u
 xfix vdd vss iref_in top sense comp
 + phi0 phi1 phi2 phi34 cmp_rst trial7 trial6 trial5 trial4 trial3 trial2 trial1 trial0
-+ code7 code6 code5 code4 code3 code2 code1 code0 valid cdc_fixture cs={cs}
++ code7 code6 code5 code4 code3 code2 code1 code0 valid cdc_fixture cs={cs} trst={trst}
 xcore vhv vdd vss iref_in top sense
 + phi0 phi1 phi2 phi34 cmp_rst trial7 trial6 trial5 trial4 trial3 trial2 trial1 trial0
 + comp cdc_core

@@ -1,23 +1,39 @@
 * rangecdc whole-converter conversion of one electrode
 * Case deck for rangecdc.run_cases, which adds the corner, the cells and the
-* parameters cs and vhv_bench, and runs it in a folder of its own.
+* parameters cs and vhv_bench, and runs it in a folder of its own. A case may
+* also set trst, the end of reset.
 .include $ROOT/design/cdc_core.spice
 .include $ROOT/benches/cdc_bench.inc
 .model sar_logic_model d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
 
 vdd vdd 0 {vdd}
 vhv vhv 0 {vhv_bench}
-xbench vhv vdd 0 code7 code6 code5 code4 code3 code2 code1 code0 valid cdc_bench cs={cs}
+xbench vhv vdd 0 code7 code6 code5 code4 code3 code2 code1 code0 valid cdc_bench cs={cs} trst={trst}
+
+* The record ends 20 us after the second code, whatever the reset.
+.param trst=450u
+.csparam tstop={ceil((trst + 0.1u)/100u)*100u + 2.42m}
 
 .control
-set filetype=ascii
+set filetype=binary
 save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
-tran 0.5u 3.02m
+save v(xbench.trial7) v(xbench.trial6) v(xbench.trial5) v(xbench.trial4)
+save v(xbench.trial3) v(xbench.trial2) v(xbench.trial1) v(xbench.trial0)
+save v(xbench.cmp_rst)
+save @m.xbench.xcore.xsteer.xmc7.msky130_fd_pr__nfet_01v8[id]
+save @m.xbench.xcore.xsteer.xmc6.msky130_fd_pr__nfet_01v8[id]
+save @m.xbench.xcore.xsteer.xmc5.msky130_fd_pr__nfet_01v8[id]
+save @m.xbench.xcore.xsteer.xmc4.msky130_fd_pr__nfet_01v8[id]
+save @m.xbench.xcore.xsteer.xmc3.msky130_fd_pr__nfet_01v8[id]
+save @m.xbench.xcore.xsteer.xmc2.msky130_fd_pr__nfet_01v8[id]
+save @m.xbench.xcore.xsteer.xmc1.msky130_fd_pr__nfet_01v8[id]
+save @m.xbench.xcore.xsteer.xmc0.msky130_fd_pr__nfet_01v8[id]
+tran 0.5u $&tstop
 
 * Cr is read off the converter's own MIM capacitor at this corner
 let crv = @c.xbench.xcore.xsc.xcr.c1[capacitance]
 let csv = @c.xbench.xfix.cel[capacitance]
-write case.raw v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
+write case.raw
 echo "$&csv $&crv" > case.txt
 .endc
 .end

@@ -7,21 +7,49 @@
 * Supplies and bias
 * ----------------------------------------------------------------------------
 vdd     vdd     0       {vdd}
-ibias   vdd     bias    dc 8n
-rbias   vdd     bias    100g
+vhv     vhv     0       {vhv}
+iref    iref_in 0       51.2n
+rref    iref_in 0       10g
+cref    iref_in 0       1p
+xiref   vhv 0 iref_in iref ib_sense ib_ref ib_cas ref_sc ib_comp ib_dac iref_source
 
-* Reference sink of I_sum/2 at Cs = 20 pF. It steps on at 1 us, so the gate
-* line starts from 0 V, and rises by 10 % at 1 ms for the small-step settling.
-vrefm   ref     refsink dc 0
-isink   refsink 0       dc 23.6n pulse(0 23.6n 1u 1u 1u 1 2)
-istep   refsink 0       dc 0 pulse(0 2.36n 1m 1u 1u 1 2)
-rsink   refsink 0       10g
-cref    ref     0       100f
+* ----------------------------------------------------------------------------
+* Front end with its held copies on ref
+* ----------------------------------------------------------------------------
+* The plates are parked (S2 on, S1, S3 and S4 off) and the track switches
+* closed, so the diodes and the held copies carry a bench current at sense.
+* That current stands for I_sum at Cs = 20 pF, which makes the copies on ref
+* carry I_sum/2. It steps on at 1 us, so the gate line starts from 0 V, and
+* rises by 10 % at 1 ms for the small-step settling.
+vs_on   son     0       {vhv}
+vs_off  soff    0       0
+rs1     soff    s1      10k
+rs1b    son     s1_b    10k
+rs2     son     s2      10k
+rs2b    soff    s2_b    10k
+rs34    soff    s34     10k
+rs34b   son     s34_b   10k
+rs56    son     s56     10k
+rs56b   soff    s56_b   10k
+isense  vhv     sense   dc 47.2n pulse(0 47.2n 1u 1u 1u 1 2)
+istep   vhv     sense   dc 0 pulse(0 4.72n 1m 1u 1u 1 2)
+rsense  sense   0       10g
+xsc     vhv vdd 0 iref top sense ib_sense ib_ref ib_cas
++       s1 s1_b s2 s2_b s34 s34_b s56 s56_b is x ref_sc sc_interface
+vrefm   ref_sc  ref     dc 0
+xinv    vdd is x inversion_mirror
 
-* out held near the comparator trip point, dump at vdd
-vout    outsrc  0       0.8
-rout    outsrc  out     10k
-cx      out     0       100f
+* comparator in reset, as in the first half of a bit cycle
+vrst    rsthigh 0       {vdd}
+rrst    rsthigh rst     10k
+rrstb   0       rst_b   10k
+xcmp    vdd 0 x rst rst_b ib_comp comp comparator
+
+cw_x    x       0       15f
+cw_is   is      0       8f
+cw_ref  ref     0       10f
+cw_sns  sense   0       30f
+cw_top  top     0       30f
 
 * ----------------------------------------------------------------------------
 * Code 10000000
@@ -33,16 +61,16 @@ rlow    0       dlow    10k
 * ----------------------------------------------------------------------------
 * DAC with a loop probe in the gate line
 * ----------------------------------------------------------------------------
-xsteer  vdd 0 ref bias
+xsteer  vdd 0 ref ib_dac
 +       dhigh dlow dlow dlow dlow dlow dlow dlow
 +       dlow dhigh dhigh dhigh dhigh dhigh dhigh dhigh
-+       out vdd line_steer b7 b6 b5 b4 b3 b2 b1 b0 bref dac_steer
++       x dump line_steer b7 b6 b5 b4 b3 b2 b1 b0 bref bh is son soff son soff son dac_steer
 vprobe  line_array line_steer dc 0 ac 0
 iprobe  0       line_array dc 0 ac 0
-xarray  0 line_array b7 b6 b5 b4 b3 b2 b1 b0 bref vdd dac_array
+xarray  0 line_array b7 b6 b5 b4 b3 b2 b1 b0 bref bh dac_array
 
-.save v(line_array) v(line_steer) i(vprobe) i(vrefm) i(vdd) i(vout)
-.save v(ref) v(bref) v(b7) v(xsteer.helper) v(bias) v(xsteer.sink)
+.save v(line_array) v(line_steer) i(vprobe) i(vrefm) i(vdd) v(x)
+.save v(ref) v(bref) v(b7) v(xsteer.helper) v(ib_dac) v(xsteer.sink)
 
 .control
 set num_threads=1
@@ -50,11 +78,9 @@ set num_threads=1
 * operating point
 op
 let iref_na = i(vrefm)*1e9
-let idd_na = -i(vdd)*1e9
 let ideal_unit_pa = i(vrefm)/256*1e12
-print v(line_array) v(ref) v(bref) v(b7) v(xsteer.helper) v(bias) v(xsteer.sink)
+print v(line_array) v(ref) v(bref) v(b7) v(x) v(xsteer.helper) v(ib_dac) v(xsteer.sink)
 echo "ref_current_na = $&iref_na"
-echo "supply_na = $&idd_na"
 
 * loop gain by double injection, voltage then current
 alter vprobe acmag=1

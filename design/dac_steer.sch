@@ -37,6 +37,13 @@ C {iopin.sym} -400 840 0 0 {name=p29 lab=b2}
 C {iopin.sym} -400 870 0 0 {name=p30 lab=b1}
 C {iopin.sym} -400 900 0 0 {name=p31 lab=b0}
 C {iopin.sym} -400 930 0 0 {name=p32 lab=bref}
+C {iopin.sym} -400 960 0 0 {name=p33 lab=bh}
+C {iopin.sym} -400 990 0 0 {name=p34 lab=half}
+C {ipin.sym} -400 1020 0 0 {name=p35 lab=s1_b}
+C {ipin.sym} -400 1050 0 0 {name=p36 lab=s34}
+C {ipin.sym} -400 1080 0 0 {name=p37 lab=s34_b}
+C {ipin.sym} -400 1110 0 0 {name=p38 lab=s56}
+C {ipin.sym} -400 1140 0 0 {name=p39 lab=s56_b}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP[7:0]
 model=pfet_01v8
 spiceprefix=X
@@ -65,10 +72,10 @@ as=1.16
 pd=8.58
 ps=8.58}
 C {lab_pin.sym} 540 30 0 1 {name=l5 sig_type=std_logic lab=helper}
-C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=ref_held}
 C {lab_pin.sym} 540 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {1:8 copy of I_sum/2} 580 40 0 0 0.25 0.25 {}
+T {1:8 copy of I_sum/2, gate held while tracking} 580 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MCR
 model=nfet_01v8
 spiceprefix=X
@@ -126,8 +133,8 @@ C {lab_pin.sym} 2580 0 0 0 {name=l20 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 2620 30 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 0 0 1 {name=l22 sig_type=std_logic lab=vss}
 T {follower current, puts the line pole above unity gain} 2660 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MCB
-model=nfet_01v8
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 260 0 0 {name=MCB
+model=nfet_01v8_lvt
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=44
@@ -141,7 +148,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l23 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -20 260 0 0 {name=l24 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 20 290 0 1 {name=l25 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 20 260 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {unit cascode density at 8 nA} 60 300 0 0 0.25 0.25 {}
+T {LVT, bit lines about 0.1 V below sink} 60 300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=MBN[1:0]
 model=nfet_01v8
 spiceprefix=X
@@ -607,3 +614,369 @@ format="@name @pinlist @value"}
 C {lab_pin.sym} 520 1790 0 1 {name=l149 sig_type=std_logic lab=tail0}
 C {lab_pin.sym} 520 1850 0 1 {name=l150 sig_type=std_logic lab=vss}
 T {wire load estimate} 580 1860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1820 0 0 {name=MPL
+model=pfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=4
+L=8
+nf=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58}
+C {lab_pin.sym} 1060 1850 0 1 {name=l151 sig_type=std_logic lab=clamp_gate}
+C {lab_pin.sym} 1020 1820 0 0 {name=l152 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1060 1790 0 1 {name=l153 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 1820 0 1 {name=l154 sig_type=std_logic lab=vdd}
+T {one return unit, 3 nA clamp reference} 1100 1860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1820 0 0 {name=MCLD
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=1
+L=1
+nf=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58}
+C {lab_pin.sym} 1580 1790 0 1 {name=l155 sig_type=std_logic lab=clamp_gate}
+C {lab_pin.sym} 1540 1820 0 0 {name=l156 sig_type=std_logic lab=clamp_gate}
+C {lab_pin.sym} 1580 1850 0 1 {name=l157 sig_type=std_logic lab=clamp_base}
+C {lab_pin.sym} 1580 1820 0 1 {name=l158 sig_type=std_logic lab=vss}
+T {clamp replica} 1620 1860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1820 0 0 {name=MCLB
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=7.5
+L=2
+nf=1
+ad=2.175
+as=2.175
+pd=15.58
+ps=15.58}
+C {lab_pin.sym} 2100 1790 0 1 {name=l159 sig_type=std_logic lab=clamp_base}
+C {lab_pin.sym} 2060 1820 0 0 {name=l160 sig_type=std_logic lab=clamp_base}
+C {lab_pin.sym} 2100 1850 0 1 {name=l161 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 1820 0 1 {name=l162 sig_type=std_logic lab=vss}
+T {sink diode density, sets the clamp level} 2140 1860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1820 0 0 {name=MCL
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=10
+L=1
+nf=1
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58}
+C {lab_pin.sym} 2620 1790 0 1 {name=l163 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2580 1820 0 0 {name=l164 sig_type=std_logic lab=clamp_gate}
+C {lab_pin.sym} 2620 1850 0 1 {name=l165 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2620 1820 0 1 {name=l166 sig_type=std_logic lab=vss}
+T {holds out above the bit-cascode knee} 2660 1860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2080 0 0 {name=MHX
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=1
+L=4
+nf=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58}
+C {lab_pin.sym} 20 2050 0 1 {name=l167 sig_type=std_logic lab=half}
+C {lab_pin.sym} -20 2080 0 0 {name=l168 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 20 2110 0 1 {name=l169 sig_type=std_logic lab=bh}
+C {lab_pin.sym} 20 2080 0 1 {name=l170 sig_type=std_logic lab=vss}
+T {half of the half-LSB unit to half} 60 2120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2080 0 0 {name=MHD
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=1
+L=4
+nf=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58}
+C {lab_pin.sym} 540 2050 0 1 {name=l171 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 500 2080 0 0 {name=l172 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 540 2110 0 1 {name=l173 sig_type=std_logic lab=bh}
+C {lab_pin.sym} 540 2080 0 1 {name=l174 sig_type=std_logic lab=vss}
+T {other half to dump, matched pair} 580 2120 0 0 0.25 0.25 {}
+C {capa.sym} 1040 2080 0 0 {name=CWCG
+value=5f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 1040 2050 0 1 {name=l175 sig_type=std_logic lab=clamp_gate}
+C {lab_pin.sym} 1040 2110 0 1 {name=l176 sig_type=std_logic lab=vss}
+T {wire load estimate} 1100 2120 0 0 0.25 0.25 {}
+C {capa.sym} 1560 2080 0 0 {name=CWCB
+value=2f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 1560 2050 0 1 {name=l177 sig_type=std_logic lab=clamp_base}
+C {lab_pin.sym} 1560 2110 0 1 {name=l178 sig_type=std_logic lab=vss}
+T {wire load estimate} 1620 2120 0 0 0.25 0.25 {}
+C {capa.sym} 2080 2080 0 0 {name=CWBH
+value=5f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 2080 2050 0 1 {name=l179 sig_type=std_logic lab=bh}
+C {lab_pin.sym} 2080 2110 0 1 {name=l180 sig_type=std_logic lab=vss}
+T {wire load estimate} 2140 2120 0 0 0.25 0.25 {}
+C {capa.sym} 2600 2080 0 0 {name=CWHF
+value=5f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 2600 2050 0 1 {name=l181 sig_type=std_logic lab=half}
+C {lab_pin.sym} 2600 2110 0 1 {name=l182 sig_type=std_logic lab=vss}
+T {wire load estimate} 2660 2120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2340 0 0 {name=MPD
+model=pfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=4
+L=8
+nf=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58}
+C {lab_pin.sym} 20 2370 0 1 {name=l183 sig_type=std_logic lab=dump_gate}
+C {lab_pin.sym} -20 2340 0 0 {name=l184 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 20 2310 0 1 {name=l185 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2340 0 1 {name=l186 sig_type=std_logic lab=vdd}
+T {one return unit, 3 nA dump reference} 60 2380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2340 0 0 {name=MDG
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=1
+L=1
+nf=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58}
+C {lab_pin.sym} 540 2310 0 1 {name=l187 sig_type=std_logic lab=dump_gate}
+C {lab_pin.sym} 500 2340 0 0 {name=l188 sig_type=std_logic lab=dump_gate}
+C {lab_pin.sym} 540 2370 0 1 {name=l189 sig_type=std_logic lab=dump_base}
+C {lab_pin.sym} 540 2340 0 1 {name=l190 sig_type=std_logic lab=vss}
+T {follower replica, one tenth} 580 2380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 2340 0 0 {name=MDB
+model=nfet_g5v0d10v5
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.42
+L=1
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42}
+C {lab_pin.sym} 1060 2310 0 1 {name=l191 sig_type=std_logic lab=dump_base}
+C {lab_pin.sym} 1020 2340 0 0 {name=l192 sig_type=std_logic lab=dump_base}
+C {lab_pin.sym} 1060 2370 0 1 {name=l193 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 2340 0 1 {name=l194 sig_type=std_logic lab=vss}
+T {comparator input device: dump tracks the trip point} 1100 2380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2340 0 0 {name=MDF
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=10
+L=1
+nf=1
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58}
+C {lab_pin.sym} 1580 2310 0 1 {name=l195 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1540 2340 0 0 {name=l196 sig_type=std_logic lab=dump_gate}
+C {lab_pin.sym} 1580 2370 0 1 {name=l197 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 1580 2340 0 1 {name=l198 sig_type=std_logic lab=vss}
+T {dump follower} 1620 2380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 2340 0 0 {name=MDS[4:0]
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=10
+L=2
+nf=1
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58}
+C {lab_pin.sym} 2100 2310 0 1 {name=l199 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 2060 2340 0 0 {name=l200 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 2100 2370 0 1 {name=l201 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 2340 0 1 {name=l202 sig_type=std_logic lab=vss}
+T {20 nA keeps the follower on at every code} 2140 2380 0 0 0.25 0.25 {}
+C {capa.sym} 2600 2340 0 0 {name=CWDG
+value=5f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 2600 2310 0 1 {name=l203 sig_type=std_logic lab=dump_gate}
+C {lab_pin.sym} 2600 2370 0 1 {name=l204 sig_type=std_logic lab=vss}
+T {wire load estimate} 2660 2380 0 0 0.25 0.25 {}
+C {capa.sym} 0 2600 0 0 {name=CWDB
+value=2f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 0 2570 0 1 {name=l205 sig_type=std_logic lab=dump_base}
+C {lab_pin.sym} 0 2630 0 1 {name=l206 sig_type=std_logic lab=vss}
+T {wire load estimate} 60 2640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 2600 0 0 {name=CRH
+model=cap_mim_m3_1
+W=32
+L=32
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
+C {lab_pin.sym} 2080 2570 0 1 {name=l219 sig_type=std_logic lab=ref_held}
+C {lab_pin.sym} 2080 2630 0 1 {name=l220 sig_type=std_logic lab=vdd}
+T {2 pF keeps the switch charge under 0.2 mV} 2140 2640 0 0 0.25 0.25 {}
+C {capa.sym} 2600 2600 0 0 {name=CWRH
+value=5f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 2600 2570 0 1 {name=l221 sig_type=std_logic lab=ref_held}
+C {lab_pin.sym} 2600 2630 0 1 {name=l222 sig_type=std_logic lab=vss}
+T {wire load estimate} 2660 2640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2860 0 0 {name=CBD
+model=cap_mim_m3_1
+W=55
+L=55
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
+C {lab_pin.sym} 0 2830 0 1 {name=l223 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 0 2890 0 1 {name=l224 sig_type=std_logic lab=vss}
+T {6 pF holds the cascode gates when x swings} 60 2900 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3120 0 0 {name=MRA
+model=nfet_g5v0d10v5
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.84
+L=0.5
+nf=1
+ad=0.2436
+as=0.2436
+pd=1
+ps=1}
+C {lab_pin.sym} 20 3090 0 1 {name=l225 sig_type=std_logic lab=ref_held}
+C {lab_pin.sym} -20 3120 0 0 {name=l226 sig_type=std_logic lab=s34_b}
+C {lab_pin.sym} 20 3150 0 1 {name=l227 sig_type=std_logic lab=ref_mid2}
+C {lab_pin.sym} 20 3120 0 1 {name=l228 sig_type=std_logic lab=vss}
+T {opens first, at the plate reset} 60 3160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 3120 0 0 {name=MRAD
+model=nfet_g5v0d10v5
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.42
+L=0.5
+nf=1
+ad=0
+as=0.1218
+pd=0
+ps=1.42}
+C {lab_pin.sym} 540 3090 0 1 {name=l229 sig_type=std_logic lab=ref_held}
+C {lab_pin.sym} 500 3120 0 0 {name=l230 sig_type=std_logic lab=s34}
+C {lab_pin.sym} 540 3150 0 1 {name=l231 sig_type=std_logic lab=ref_held}
+C {lab_pin.sym} 540 3120 0 1 {name=l232 sig_type=std_logic lab=vss}
+T {half-size dummy on the held side} 580 3160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 3120 0 0 {name=MRC
+model=nfet_g5v0d10v5
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.84
+L=0.5
+nf=1
+ad=0.2436
+as=0.2436
+pd=1
+ps=1}
+C {lab_pin.sym} 1060 3090 0 1 {name=l233 sig_type=std_logic lab=ref_mid2}
+C {lab_pin.sym} 1020 3120 0 0 {name=l234 sig_type=std_logic lab=s56_b}
+C {lab_pin.sym} 1060 3150 0 1 {name=l235 sig_type=std_logic lab=ref_mid1}
+C {lab_pin.sym} 1060 3120 0 1 {name=l236 sig_type=std_logic lab=vss}
+T {open while tracking} 1100 3160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 3120 0 0 {name=MRCD
+model=nfet_g5v0d10v5
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.42
+L=0.5
+nf=1
+ad=0
+as=0.1218
+pd=0
+ps=1.42}
+C {lab_pin.sym} 1580 3090 0 1 {name=l237 sig_type=std_logic lab=ref_mid2}
+C {lab_pin.sym} 1540 3120 0 0 {name=l238 sig_type=std_logic lab=s56}
+C {lab_pin.sym} 1580 3150 0 1 {name=l239 sig_type=std_logic lab=ref_mid2}
+C {lab_pin.sym} 1580 3120 0 1 {name=l240 sig_type=std_logic lab=vss}
+T {half-size dummy on the held side} 1620 3160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2080 3120 0 0 {name=MRB
+model=nfet_g5v0d10v5
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.84
+L=0.5
+nf=1
+ad=0.2436
+as=0.2436
+pd=1
+ps=1}
+C {lab_pin.sym} 2100 3090 0 1 {name=l241 sig_type=std_logic lab=ref_mid1}
+C {lab_pin.sym} 2060 3120 0 0 {name=l242 sig_type=std_logic lab=s1_b}
+C {lab_pin.sym} 2100 3150 0 1 {name=l243 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 2100 3120 0 1 {name=l244 sig_type=std_logic lab=vss}
+T {closes last, when S1 opens} 2140 3160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 3120 0 0 {name=MRR
+model=nfet_g5v0d10v5
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.84
+L=0.5
+nf=1
+ad=0.2436
+as=0.2436
+pd=1
+ps=1}
+C {lab_pin.sym} 2620 3090 0 1 {name=l245 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 2580 3120 0 0 {name=l246 sig_type=std_logic lab=s34}
+C {lab_pin.sym} 2620 3150 0 1 {name=l247 sig_type=std_logic lab=ref_reset}
+C {lab_pin.sym} 2620 3120 0 1 {name=l248 sig_type=std_logic lab=vss}
+T {reset path for the warm-up} 2660 3160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3380 0 0 {name=MRS
+model=nfet_g5v0d10v5
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.84
+L=0.5
+nf=1
+ad=0.2436
+as=0.2436
+pd=1
+ps=1}
+C {lab_pin.sym} 20 3350 0 1 {name=l249 sig_type=std_logic lab=ref_reset}
+C {lab_pin.sym} -20 3380 0 0 {name=l250 sig_type=std_logic lab=s56}
+C {lab_pin.sym} 20 3410 0 1 {name=l251 sig_type=std_logic lab=ref_held}
+C {lab_pin.sym} 20 3380 0 1 {name=l252 sig_type=std_logic lab=vss}
+T {reset path for the warm-up} 60 3420 0 0 0.25 0.25 {}
+C {capa.sym} 520 3380 0 0 {name=CWM1
+value=2f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 520 3350 0 1 {name=l253 sig_type=std_logic lab=ref_mid1}
+C {lab_pin.sym} 520 3410 0 1 {name=l254 sig_type=std_logic lab=vss}
+T {wire load estimate} 580 3420 0 0 0.25 0.25 {}
+C {capa.sym} 1040 3380 0 0 {name=CWM2
+value=2f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 1040 3350 0 1 {name=l255 sig_type=std_logic lab=ref_mid2}
+C {lab_pin.sym} 1040 3410 0 1 {name=l256 sig_type=std_logic lab=vss}
+T {wire load estimate} 1100 3420 0 0 0.25 0.25 {}
+C {capa.sym} 1560 3380 0 0 {name=CWRR
+value=2f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 1560 3350 0 1 {name=l257 sig_type=std_logic lab=ref_reset}
+C {lab_pin.sym} 1560 3410 0 1 {name=l258 sig_type=std_logic lab=vss}
+T {wire load estimate} 1620 3420 0 0 0.25 0.25 {}

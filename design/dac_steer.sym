@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 340 {}
+B 4 -100 -20 100 440 {}
 T {@symname} -90 -40 0 0 0.3 0.3 {}
-T {@name} -90 345 0 0 0.25 0.25 {}
+T {@name} -90 445 0 0 0.25 0.25 {}
 B 5 117.5 -2.5 122.5 2.5 {name=vdd dir=inout}
 L 4 120 0 100 0 {}
 T {vdd} 95 -6 0 1 0.2 0.2 {}
@@ -106,3 +106,24 @@ T {b0} 95 254 0 1 0.2 0.2 {}
 B 5 117.5 277.5 122.5 282.5 {name=bref dir=inout}
 L 4 120 280 100 280 {}
 T {bref} 95 274 0 1 0.2 0.2 {}
+B 5 117.5 297.5 122.5 302.5 {name=bh dir=inout}
+L 4 120 300 100 300 {}
+T {bh} 95 294 0 1 0.2 0.2 {}
+B 5 117.5 317.5 122.5 322.5 {name=half dir=inout}
+L 4 120 320 100 320 {}
+T {half} 95 314 0 1 0.2 0.2 {}
+B 5 -122.5 337.5 -117.5 342.5 {name=s1_b dir=in}
+L 4 -120 340 -100 340 {}
+T {s1_b} -95 334 0 0 0.2 0.2 {}
+B 5 -122.5 357.5 -117.5 362.5 {name=s34 dir=in}
+L 4 -120 360 -100 360 {}
+T {s34} -95 354 0 0 0.2 0.2 {}
+B 5 -122.5 377.5 -117.5 382.5 {name=s34_b dir=in}
+L 4 -120 380 -100 380 {}
+T {s34_b} -95 374 0 0 0.2 0.2 {}
+B 5 -122.5 397.5 -117.5 402.5 {name=s56 dir=in}
+L 4 -120 400 -100 400 {}
+T {s56} -95 394 0 0 0.2 0.2 {}
+B 5 -122.5 417.5 -117.5 422.5 {name=s56_b dir=in}
+L 4 -120 420 -100 420 {}
+T {s56_b} -95 414 0 0 0.2 0.2 {}

@@ -531,7 +531,7 @@ C {lab_pin.sym} 1020 1300 0 0 {name=l124 sig_type=std_logic lab=s34}
 C {lab_pin.sym} 1060 1330 0 1 {name=l125 sig_type=std_logic lab=warm_drain}
 C {lab_pin.sym} 1060 1300 0 1 {name=l126 sig_type=std_logic lab=vss}
 T {on in reset only} 1100 1340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1300 0 0 {name=MW[6:0]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1300 0 0 {name=MW[13:0]
 model=nfet_01v8_lvt
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -546,7 +546,7 @@ C {lab_pin.sym} 1580 1270 0 1 {name=l127 sig_type=std_logic lab=warm_drain}
 C {lab_pin.sym} 1540 1300 0 0 {name=l128 sig_type=std_logic lab=cas_base}
 C {lab_pin.sym} 1580 1330 0 1 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 1300 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {7 x ib_cas, about 28 nA} 1620 1340 0 0 0.25 0.25 {}
+T {14 x ib_cas, about 56 nA, slews the gate line within 200 us} 1620 1340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_generic_m1.sym} 2080 1300 0 0 {name=R_sense_bias
 model=res_generic_m1
 W=0.5

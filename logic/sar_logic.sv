@@ -23,6 +23,8 @@ module sar_logic (
     localparam logic [3:0] WARM   = 4'd10;
     localparam logic [3:0] SETTLE = 4'd11;
     localparam logic [3:0] IDLE   = 4'd12;
+    localparam logic [3:0] WAIT1  = 4'd13;
+    localparam logic [3:0] WAIT2  = 4'd14;
 
     logic [3:0] cycle;
     logic [3:0] next_cycle;
@@ -36,16 +38,20 @@ module sar_logic (
     logic       phi2_rise;
     logic       phi2_fall;
 
-    // After reset the converter runs one warm-up track (WARM), hold (SETTLE)
-    // and plate reset before its first charge cycle, so the held currents
-    // and the DAC reference loop are already up when the first conversion
-    // starts. This is not a conversion and gives no code.
+    // After reset the converter runs one warm-up track (WARM), three hold
+    // cycles (SETTLE, WAIT1, WAIT2) and a plate reset before its first charge
+    // cycle, so the held currents are up and the DAC reference loop has
+    // settled on them when the first conversion starts. The loop follows the
+    // held currents only while S1 to S6 are all open, which the two idle
+    // cycles give it. This is not a conversion and gives no code.
     always_comb begin
         case (cycle)
             PLATES:  next_cycle = CHARGE;
             IDLE:    next_cycle = WARM;
             WARM:    next_cycle = SETTLE;
-            SETTLE:  next_cycle = PLATES;
+            SETTLE:  next_cycle = WAIT1;
+            WAIT1:   next_cycle = WAIT2;
+            WAIT2:   next_cycle = PLATES;
             default: next_cycle = cycle + 4'd1;
         endcase
     end
@@ -114,7 +120,7 @@ module sar_logic (
             valid <= 1'b0;
             case (cycle)
                 CHARGE: trial_q <= 8'b1000_0000;
-                PLATES, WARM, SETTLE, IDLE: trial_q <= 8'd0;
+                PLATES, WARM, SETTLE, WAIT1, WAIT2, IDLE: trial_q <= 8'd0;
                 default: begin
                     trial_q <= decide(trial_q, comp, BIT0 - cycle);
                     if (cycle == BIT0) begin

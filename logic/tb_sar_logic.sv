@@ -58,14 +58,14 @@ module tb_sar_logic;
         conversions = conversions + 1;
     endtask
 
-    // warm-up after release: track, hold and plate reset, with no trial
+    // warm-up after release: track, three holds and plate reset, no trial
     task automatic warm_up();
         integer cycle;
-        logic [4:0] high [3];
-        logic [4:0] low [3];
-        high = '{5'b11001, 5'b10001, 5'b00101};
-        low  = '{5'b11001, 5'b00001, 5'b00111};
-        for (cycle = 0; cycle < 3; cycle = cycle + 1) begin
+        logic [4:0] high [5];
+        logic [4:0] low [5];
+        high = '{5'b11001, 5'b10001, 5'b00001, 5'b00001, 5'b00101};
+        low  = '{5'b11001, 5'b00001, 5'b00001, 5'b00001, 5'b00111};
+        for (cycle = 0; cycle < 5; cycle = cycle + 1) begin
             #(PERIOD / 4);
             expect_phases($sformatf("warm-up %0d, clk high", cycle), high[cycle]);
             #(PERIOD / 2);

@@ -22,7 +22,6 @@ BITS = 8
 TRIAL = "v(xbench.trial{bit})"
 BIT_CURRENT = "i(@m.xbench.xcore.xsteer.xmc{bit}.msky130_fd_pr__nfet_01v8[id])"
 INTEGRATE = "v(xbench.cmp_rst)"
-TRACK = "v(xbench.phi1)"
 SETTLED_SPAN = 20e-6
 UNITS = 2 ** BITS - 1
 
@@ -49,11 +48,6 @@ def _low_intervals(time, signal, threshold):
     return intervals
 
 
-def _rises(time, signal, threshold):
-    high = signal > threshold
-    return list(time[1:][high[1:] & ~high[:-1]])
-
-
 def _mean(time, signal, start, end):
     inside = (time > start) & (time < end)
     points = np.concatenate(([start], time[inside], [end]))
@@ -65,22 +59,21 @@ def settle_errors(waves, vdd, label="record", conversions=CONVERSIONS):
     """Trial-current error in every integrate window, in LSB.
 
     The trial current is the sum of the bit currents whose trial bit is set.
-    Its settled value is taken with the DAC reference loop settled on the
-    same held currents: each bit current averaged over the 20 us before the
-    track switches close again after the conversion's last decision. Until
-    then the hold nodes keep this conversion's currents, and by then the
-    loop has run 150 us without a decision. The LSB is the settled unit
-    current, the sum of the settled bit currents over 255. Each window's
-    error is the mean over the window (clock low, comparator integrating),
-    because the comparator integrates the net current. Returns one list of
-    eight errors per conversion and the worst instantaneous error.
+    Its settled value is each bit current averaged over the 20 us before the
+    last integrate window of the same conversion opens: 750 us after the
+    hold edge, on the same held currents, with x at its reset level and no
+    trial change since the last rising clock edge. The LSB is the settled
+    unit current, the sum of the settled bit currents over 255. Each
+    window's error is its mean over the window (clock low, comparator
+    integrating), because the comparator integrates the net current.
+    Returns one list of eight errors per conversion and the worst
+    instantaneous error in any window.
     """
     time = _vector(waves, "time", label)
     trials = [_vector(waves, TRIAL.format(bit=bit), label) for bit in range(BITS)]
     currents = [_vector(waves, BIT_CURRENT.format(bit=bit), label)
                 for bit in range(BITS)]
     integrate = _vector(waves, INTEGRATE, label)
-    track = _vector(waves, TRACK, label)
     bits = [_vector(waves, f"v(code{bit})", label) for bit in range(7, -1, -1)]
     valid = _vector(waves, "v(valid)", label)
 
@@ -88,7 +81,6 @@ def settle_errors(waves, vdd, label="record", conversions=CONVERSIONS):
     if len(edges) < conversions:
         raise CodeError(f"{label}: {len(edges)} conversions, expected {conversions}")
     windows = _low_intervals(time, integrate, vdd / 2)
-    track_rises = _rises(time, track, vdd / 2)
 
     results = []
     peak = 0.0
@@ -99,11 +91,10 @@ def settle_errors(waves, vdd, label="record", conversions=CONVERSIONS):
         if len(mine) != BITS:
             raise CodeError(f"{label}: {len(mine)} integrate windows before "
                             f"the code at {edge:g} s, expected {BITS}")
-        after = [rise for rise in track_rises if rise > edge]
-        if not after or after[0] - SETTLED_SPAN < edge:
-            raise CodeError(f"{label}: the record ends before the track "
-                            f"phase after the code at {edge:g} s")
-        settled = [_mean(time, current, after[0] - SETTLED_SPAN, after[0])
+        last = mine[-1][0]
+        if last - SETTLED_SPAN < mine[-2][1]:
+            raise CodeError(f"{label}: no settled span before {last:g} s")
+        settled = [_mean(time, current, last - SETTLED_SPAN, last)
                    for current in currents]
         unit = abs(sum(settled)) / UNITS
         if not unit > 0:

@@ -98,14 +98,12 @@ def step_wave(levels):
 def settle_deck(name, stop, steps=((0, 6, 2, 1.005), (1, 7, 1, 0.995))):
     trials = sar_trials(SETTLE_CODE)
     lines = ["* DAC settling record for the measurement tests"]
-    phi1 = [(0.0, 0.0)]
     cmp_rst = [(0.0, VDD)]
     valid = [(0.0, 0.0)]
     trial_levels = {bit: [(0.0, 0.0)] for bit in range(8)}
     current_levels = {bit: [(0.0, (1 << bit) * SETTLE_UNIT)] for bit in range(8)}
     for conversion in range(2):
         start = SETTLE_START + conversion * 10 * CYCLE
-        phi1 += [(start + 0.5 * CYCLE, VDD), (start + CYCLE, 0.0)]
         for index, trial in enumerate(trials):
             cycle = start + (index + 1) * CYCLE
             cmp_rst += [(cycle + 0.5 * CYCLE, 0.0), (cycle + CYCLE, VDD)]
@@ -114,7 +112,6 @@ def settle_deck(name, stop, steps=((0, 6, 2, 1.005), (1, 7, 1, 0.995))):
         for bit in range(8):
             trial_levels[bit].append((start + 9 * CYCLE, 0.0))
         valid += [(start + 9 * CYCLE, VDD), (start + 10 * CYCLE, 0.0)]
-    phi1 += [(SETTLE_START + 20.5 * CYCLE, VDD)]
     for conversion, bit, window, factor in steps:
         window_start = SETTLE_START + (conversion * 10 + window + 0.5) * CYCLE
         base = (1 << bit) * SETTLE_UNIT
@@ -126,11 +123,10 @@ def settle_deck(name, stop, steps=((0, 6, 2, 1.005), (1, 7, 1, 0.995))):
         lines.append(f"vi{bit} i{bit} 0 pwl({pwl(step_wave(current_levels[bit]))})")
         level = VDD * ((SETTLE_CODE >> bit) & 1)
         lines.append(f"vc{bit} code{bit} 0 {level}")
-    lines.append(f"vp phi1 0 pwl({pwl(step_wave(phi1))})")
     lines.append(f"vr rst 0 pwl({pwl(step_wave(cmp_rst))})")
     lines.append(f"vv valid 0 pwl({pwl(step_wave(valid))})")
     vectors = " ".join([f"v(code{bit})" for bit in range(7, -1, -1)] +
-                       ["v(valid)", "v(phi1)", "v(rst)"] +
+                       ["v(valid)", "v(rst)"] +
                        [f"v(t{bit})" for bit in range(8)] +
                        [f"v(i{bit})" for bit in range(8)])
     lines += [".control", "set filetype=ascii", f"tran 1u {stop:g} 0 1u",
@@ -141,7 +137,7 @@ def settle_deck(name, stop, steps=((0, 6, 2, 1.005), (1, 7, 1, 0.995))):
 def rename_settle(raw):
     with open(raw) as handle:
         text = handle.read()
-    names = {"v(phi1)": "v(xbench.phi1)", "v(rst)": "v(xbench.cmp_rst)"}
+    names = {"v(rst)": "v(xbench.cmp_rst)"}
     for bit in range(8):
         names[f"v(t{bit})"] = f"v(xbench.trial{bit})"
         names[f"v(i{bit})"] = (f"i(@m.xbench.xcore.xsteer.xmc{bit}"
@@ -166,7 +162,7 @@ def main(folder):
     run(ramp_deck("binary", "codes_ramp_binary.raw"), "codes_ramp_binary.sp")
     run(hold_deck(), "hold_drift.sp")
     run(settle_deck("settle_known.raw", 2.3e-3), "settle_known.sp")
-    run(settle_deck("settle_short.raw", 2.12e-3), "settle_short.sp")
+    run(settle_deck("settle_short.raw", 1.95e-3), "settle_short.sp")
     run(settle_deck("settle_reversed.raw", 2.3e-3,
                     ((1, 6, 2, 1.005), (0, 7, 1, 0.995))), "settle_reversed.sp")
     for deck in ("codes_ramp.sp", "codes_ramp_binary.sp", "hold_drift.sp",
