@@ -980,3 +980,37 @@ format="@name @pinlist @value"}
 C {lab_pin.sym} 1560 3350 0 1 {name=l257 sig_type=std_logic lab=ref_reset}
 C {lab_pin.sym} 1560 3410 0 1 {name=l258 sig_type=std_logic lab=vss}
 T {wire load estimate} 1620 3420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 3380 0 0 {name=MCH
+model=pfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=4
+L=1
+nf=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58}
+C {lab_pin.sym} 2100 3410 0 1 {name=l259 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2060 3380 0 0 {name=l260 sig_type=std_logic lab=clamp_base}
+C {lab_pin.sym} 2100 3350 0 1 {name=l261 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2100 3380 0 1 {name=l262 sig_type=std_logic lab=vdd}
+T {holds out below about 1.25 V} 2140 3420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 3380 0 0 {name=CCB
+model=cap_mim_m3_1
+W=11
+L=11
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
+C {lab_pin.sym} 2600 3350 0 1 {name=l263 sig_type=std_logic lab=clamp_base}
+C {lab_pin.sym} 2600 3410 0 1 {name=l264 sig_type=std_logic lab=vss}
+T {keeps x off the clamp level} 2660 3420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3640 0 0 {name=CDB
+model=cap_mim_m3_1
+W=11
+L=11
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
+C {lab_pin.sym} 0 3610 0 1 {name=l265 sig_type=std_logic lab=dump_base}
+C {lab_pin.sym} 0 3670 0 1 {name=l266 sig_type=std_logic lab=vss}
+T {keeps the dump level still} 60 3680 0 0 0.25 0.25 {}
