@@ -120,6 +120,7 @@ end
 
 compose cs_list values 1.5 20
 compose starts values 0 1000e-6
+let worst_split = -1
 let side_index = 0
 foreach side a b
   let cs_pf = cs_list[side_index]
@@ -158,11 +159,17 @@ foreach side a b
       echo "held_code_$side$conversion = $&code"
       echo "ideal_code_$side$conversion = $&ideal"
       echo "split_error_lsb_$side$conversion = $&split"
+      if abs(split) > worst_split
+        let worst_split = abs(split)
+      end
       echo "drift_lsb_$side$conversion = $&drift"
       echo "sense_hold_v_$side$conversion = $&hold_s"
       echo "cr_hold_v_$side$conversion = $&hold_r"
     end
   end
+end
+if worst_split >= 0
+  echo "split_error_lsb = $&worst_split"
 end
 .endc
 .end

@@ -79,7 +79,7 @@ C {lab_pin.sym} 1540 0 0 0 {name=l14 sig_type=std_logic lab=pcas_out}
 C {lab_pin.sym} 1580 -30 0 1 {name=l15 sig_type=std_logic lab=out_mid}
 C {lab_pin.sym} 1580 0 0 1 {name=l16 sig_type=std_logic lab=out_mid}
 T {own well, no body effect} 1620 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 0 0 0 {name=MU_sense[4:0]
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 0 0 0 {name=MU_sense[29:0]
 model=pfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -94,7 +94,7 @@ C {lab_pin.sym} 2100 30 0 1 {name=l17 sig_type=std_logic lab=sense_mid}
 C {lab_pin.sym} 2060 0 0 0 {name=l18 sig_type=std_logic lab=iref_in}
 C {lab_pin.sym} 2100 -30 0 1 {name=l19 sig_type=std_logic lab=vhv}
 C {lab_pin.sym} 2100 0 0 1 {name=l20 sig_type=std_logic lab=vhv}
-T {5 units, Ib into the sense diode} 2140 40 0 0 0.25 0.25 {}
+T {30 units, 24 nA of Ib into the sense diode} 2140 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 0 0 0 {name=MC_sense
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -111,7 +111,7 @@ C {lab_pin.sym} 2580 0 0 0 {name=l22 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 2620 -30 0 1 {name=l23 sig_type=std_logic lab=sense_mid}
 C {lab_pin.sym} 2620 0 0 1 {name=l24 sig_type=std_logic lab=sense_mid}
 T {own well, no body effect} 2660 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 260 0 0 {name=MU_ref[4:0]
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 260 0 0 {name=MU_ref[29:0]
 model=pfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -126,7 +126,7 @@ C {lab_pin.sym} 20 290 0 1 {name=l25 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} -20 260 0 0 {name=l26 sig_type=std_logic lab=iref_in}
 C {lab_pin.sym} 20 230 0 1 {name=l27 sig_type=std_logic lab=vhv}
 C {lab_pin.sym} 20 260 0 1 {name=l28 sig_type=std_logic lab=vhv}
-T {5 units, Ib into the Cr diode} 60 300 0 0 0.25 0.25 {}
+T {30 units, Ib into the Cr diode, sets Cr-branch settling at 20 pF} 60 300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 260 0 0 {name=MC_ref
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -143,7 +143,7 @@ C {lab_pin.sym} 500 260 0 0 {name=l30 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 540 230 0 1 {name=l31 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} 540 260 0 1 {name=l32 sig_type=std_logic lab=ref_mid}
 T {own well, no body effect} 580 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 260 0 0 {name=MU_sub[4:0]
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 260 0 0 {name=MU_sub[29:0]
 model=pfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -158,7 +158,7 @@ C {lab_pin.sym} 1060 290 0 1 {name=l33 sig_type=std_logic lab=sub_mid}
 C {lab_pin.sym} 1020 260 0 0 {name=l34 sig_type=std_logic lab=iref_in}
 C {lab_pin.sym} 1060 230 0 1 {name=l35 sig_type=std_logic lab=vhv}
 C {lab_pin.sym} 1060 260 0 1 {name=l36 sig_type=std_logic lab=vhv}
-T {5 units, Ib taken back at ref} 1100 300 0 0 0.25 0.25 {}
+T {30 units, Ib taken back at ref} 1100 300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 260 0 0 {name=MC_sub
 model=pfet_g5v0d10v5
 spiceprefix=X

@@ -102,9 +102,9 @@ pd=2.58
 ps=2.58}
 C {lab_pin.sym} 2100 -30 0 1 {name=l17 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 2060 0 0 0 {name=l18 sig_type=std_logic lab=s34}
-C {lab_pin.sym} 2100 30 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 30 0 1 {name=l19 sig_type=std_logic lab=pre_s}
 C {lab_pin.sym} 2100 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {long L limits leakage} 2140 40 0 0 0.25 0.25 {}
+T {long L limits leakage, clamps to pre_s} 2140 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 0 0 0 {name=S3_p
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -118,7 +118,7 @@ pd=2.58
 ps=2.58}
 C {lab_pin.sym} 2620 30 0 1 {name=l21 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 2580 0 0 0 {name=l22 sig_type=std_logic lab=s34_b}
-C {lab_pin.sym} 2620 -30 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 -30 0 1 {name=l23 sig_type=std_logic lab=pre_s}
 C {lab_pin.sym} 2620 0 0 1 {name=l24 sig_type=std_logic lab=vhv}
 T {PMOS half, minimum L} 2660 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 260 0 0 {name=S4_n
@@ -134,7 +134,7 @@ pd=2.58
 ps=2.58}
 C {lab_pin.sym} 20 230 0 1 {name=l25 sig_type=std_logic lab=cr_bottom}
 C {lab_pin.sym} -20 260 0 0 {name=l26 sig_type=std_logic lab=s34}
-C {lab_pin.sym} 20 290 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 290 0 1 {name=l27 sig_type=std_logic lab=pre_r}
 C {lab_pin.sym} 20 260 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 260 0 0 {name=S4_p
 model=pfet_g5v0d10v5
@@ -149,7 +149,7 @@ pd=2.58
 ps=2.58}
 C {lab_pin.sym} 540 290 0 1 {name=l29 sig_type=std_logic lab=cr_bottom}
 C {lab_pin.sym} 500 260 0 0 {name=l30 sig_type=std_logic lab=s34_b}
-C {lab_pin.sym} 540 230 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 230 0 1 {name=l31 sig_type=std_logic lab=pre_r}
 C {lab_pin.sym} 540 260 0 1 {name=l32 sig_type=std_logic lab=vhv}
 T {PMOS half, minimum L} 580 300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 260 0 0 {name=CR
@@ -161,7 +161,7 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {lab_pin.sym} 1040 230 0 1 {name=l33 sig_type=std_logic lab=cr_bottom}
 C {lab_pin.sym} 1040 290 0 1 {name=l34 sig_type=std_logic lab=top}
 T {Cr 1.00 pF} 1100 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 260 0 0 {name=M1A[1:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1560 260 0 0 {name=M1A[39:0]
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -176,8 +176,8 @@ C {lab_pin.sym} 1580 230 0 1 {name=l35 sig_type=std_logic lab=diode1_drain}
 C {lab_pin.sym} 1540 260 0 0 {name=l36 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1580 290 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 260 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {diode, two units} 1620 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 260 0 0 {name=MC1A[1:0]
+T {diode, 40 units, 1000 um2 so copies match to 0.8 %} 1620 300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 260 0 0 {name=MC1A[7:0]
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -192,8 +192,8 @@ C {lab_pin.sym} 2100 230 0 1 {name=l39 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 2060 260 0 0 {name=l40 sig_type=std_logic lab=ib_cas}
 C {lab_pin.sym} 2100 290 0 1 {name=l41 sig_type=std_logic lab=diode1_drain}
 C {lab_pin.sym} 2100 260 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {diode cascode} 2140 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 260 0 0 {name=M2A[1:0]
+T {8 cascodes, low Vgs keeps the diode saturated at 50 nA} 2140 300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 260 0 0 {name=M2A[39:0]
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -208,8 +208,8 @@ C {lab_pin.sym} 2620 230 0 1 {name=l43 sig_type=std_logic lab=diode2_drain}
 C {lab_pin.sym} 2580 260 0 0 {name=l44 sig_type=std_logic lab=cr_bottom}
 C {lab_pin.sym} 2620 290 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 260 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {diode, two units} 2660 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MC2A[1:0]
+T {diode, 40 units, as the sense diode} 2660 300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MC2A[7:0]
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -224,7 +224,7 @@ C {lab_pin.sym} 20 490 0 1 {name=l47 sig_type=std_logic lab=cr_bottom}
 C {lab_pin.sym} -20 520 0 0 {name=l48 sig_type=std_logic lab=ib_cas}
 C {lab_pin.sym} 20 550 0 1 {name=l49 sig_type=std_logic lab=diode2_drain}
 C {lab_pin.sym} 20 520 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {diode cascode} 60 560 0 0 0.25 0.25 {}
+T {8 cascodes, as the sense side} 60 560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 520 0 0 {name=S5
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -339,7 +339,7 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {lab_pin.sym} 1040 750 0 1 {name=l77 sig_type=std_logic lab=cr_hold}
 C {lab_pin.sym} 1040 810 0 1 {name=l78 sig_type=std_logic lab=vss}
 T {hold 0.30 pF} 1100 820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 780 0 0 {name=M1B
+C {sky130_fd_pr/nfet_01v8.sym} 1560 780 0 0 {name=M1B[19:0]
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -354,8 +354,8 @@ C {lab_pin.sym} 1580 750 0 1 {name=l79 sig_type=std_logic lab=m1b_drain}
 C {lab_pin.sym} 1540 780 0 0 {name=l80 sig_type=std_logic lab=sense_hold}
 C {lab_pin.sym} 1580 810 0 1 {name=l81 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 780 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {half copy} 1620 820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 780 0 0 {name=MC1B
+T {20 units, half of the diode} 1620 820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 780 0 0 {name=MC1B[3:0]
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -370,8 +370,8 @@ C {lab_pin.sym} 2100 750 0 1 {name=l83 sig_type=std_logic lab=is}
 C {lab_pin.sym} 2060 780 0 0 {name=l84 sig_type=std_logic lab=ib_cas}
 C {lab_pin.sym} 2100 810 0 1 {name=l85 sig_type=std_logic lab=m1b_drain}
 C {lab_pin.sym} 2100 780 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {cascode} 2140 820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 780 0 0 {name=M1C
+T {4 cascodes, diode cascode density} 2140 820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 780 0 0 {name=M1C[19:0]
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -386,8 +386,8 @@ C {lab_pin.sym} 2620 750 0 1 {name=l87 sig_type=std_logic lab=m1c_drain}
 C {lab_pin.sym} 2580 780 0 0 {name=l88 sig_type=std_logic lab=sense_hold}
 C {lab_pin.sym} 2620 810 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 780 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {half copy} 2660 820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MC1C
+T {20 units, reference half copy, area sets the bend} 2660 820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MC1C[3:0]
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -402,8 +402,8 @@ C {lab_pin.sym} 20 1010 0 1 {name=l91 sig_type=std_logic lab=ref}
 C {lab_pin.sym} -20 1040 0 0 {name=l92 sig_type=std_logic lab=ib_cas}
 C {lab_pin.sym} 20 1070 0 1 {name=l93 sig_type=std_logic lab=m1c_drain}
 C {lab_pin.sym} 20 1040 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {cascode} 60 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1040 0 0 {name=M2B
+T {4 cascodes, diode cascode density} 60 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1040 0 0 {name=M2B[19:0]
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -418,8 +418,8 @@ C {lab_pin.sym} 540 1010 0 1 {name=l95 sig_type=std_logic lab=m2b_drain}
 C {lab_pin.sym} 500 1040 0 0 {name=l96 sig_type=std_logic lab=cr_hold}
 C {lab_pin.sym} 540 1070 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 1040 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {half copy} 580 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1040 0 0 {name=MC2B
+T {20 units, half of the diode} 580 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1040 0 0 {name=MC2B[3:0]
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -434,8 +434,8 @@ C {lab_pin.sym} 1060 1010 0 1 {name=l99 sig_type=std_logic lab=ir}
 C {lab_pin.sym} 1020 1040 0 0 {name=l100 sig_type=std_logic lab=ib_cas}
 C {lab_pin.sym} 1060 1070 0 1 {name=l101 sig_type=std_logic lab=m2b_drain}
 C {lab_pin.sym} 1060 1040 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {cascode} 1100 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 1040 0 0 {name=M2C
+T {4 cascodes, diode cascode density} 1100 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1040 0 0 {name=M2C[19:0]
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -450,8 +450,8 @@ C {lab_pin.sym} 1580 1010 0 1 {name=l103 sig_type=std_logic lab=m2c_drain}
 C {lab_pin.sym} 1540 1040 0 0 {name=l104 sig_type=std_logic lab=cr_hold}
 C {lab_pin.sym} 1580 1070 0 1 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 1040 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {half copy} 1620 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 1040 0 0 {name=MC2C
+T {20 units, reference half copy, area sets the bend} 1620 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1040 0 0 {name=MC2C[3:0]
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -466,7 +466,7 @@ C {lab_pin.sym} 2100 1010 0 1 {name=l107 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 2060 1040 0 0 {name=l108 sig_type=std_logic lab=ib_cas}
 C {lab_pin.sym} 2100 1070 0 1 {name=l109 sig_type=std_logic lab=m2c_drain}
 C {lab_pin.sym} 2100 1040 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {cascode} 2140 1080 0 0 0.25 0.25 {}
+T {4 cascodes, diode cascode density} 2140 1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 1040 0 0 {name=MCB_top
 model=nfet_01v8
 spiceprefix=X
@@ -611,3 +611,48 @@ format="@name @pinlist @value"}
 C {lab_pin.sym} 520 1790 0 1 {name=l149 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 520 1850 0 1 {name=l150 sig_type=std_logic lab=vss}
 T {wire load estimate} 580 1860 0 0 0.25 0.25 {}
+T {Plate reset clamps each bottom plate to a follower one cascode-bias Vgs below ib_cas, so each diode starts its charge near its own level and not from 0 V. The Cr side has its own follower, so the electrode's discharge does not pull it down.} 0 2100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2340 0 0 {name=MPRE_S
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=4
+L=1
+nf=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58}
+C {lab_pin.sym} 20 2310 0 1 {name=l151 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 2340 0 0 {name=l152 sig_type=std_logic lab=ib_cas}
+C {lab_pin.sym} 20 2370 0 1 {name=l153 sig_type=std_logic lab=pre_s}
+C {lab_pin.sym} 20 2340 0 1 {name=l154 sig_type=std_logic lab=vss}
+T {follower, MCB_top's size so pre_s sits near cas_base} 60 2380 0 0 0.25 0.25 {}
+C {capa.sym} 520 2340 0 0 {name=Cw_pre_s
+value=10f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 520 2310 0 1 {name=l155 sig_type=std_logic lab=pre_s}
+C {lab_pin.sym} 520 2370 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {wire load estimate} 580 2380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2340 0 0 {name=MPRE_R
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=4
+L=1
+nf=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58}
+C {lab_pin.sym} 1060 2310 0 1 {name=l157 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 2340 0 0 {name=l158 sig_type=std_logic lab=ib_cas}
+C {lab_pin.sym} 1060 2370 0 1 {name=l159 sig_type=std_logic lab=pre_r}
+C {lab_pin.sym} 1060 2340 0 1 {name=l160 sig_type=std_logic lab=vss}
+T {follower of the Cr side, same size} 1100 2380 0 0 0.25 0.25 {}
+C {capa.sym} 1560 2340 0 0 {name=Cw_pre_r
+value=10f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 1560 2310 0 1 {name=l161 sig_type=std_logic lab=pre_r}
+C {lab_pin.sym} 1560 2370 0 1 {name=l162 sig_type=std_logic lab=vss}
+T {wire load estimate} 1620 2380 0 0 0.25 0.25 {}
