@@ -12,9 +12,9 @@ BLOCKS = iref_source sc_interface inversion_mirror dac_steer dac_array \
 
 NETLISTS   = $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all build netlists demo check test signoff
+.PHONY: all build netlists layout demo check test signoff
 all: build
-build: netlists cosim
+build: netlists cosim layout
 
 # ----------------------------------------------------------------------------
 # Netlists of the leaf schematics
@@ -29,6 +29,20 @@ build/netlist/%.spice: design/%.sch
 	    -o $(CURDIR)/build/netlist $< > build/netlist/$*.log 2>&1
 	sed -i 's/^\*\*\.subckt /.subckt /; s/^\*+ /+ /; s/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Layout of the DAC unit array
+# ----------------------------------------------------------------------------
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/dac_array.mag
+
+build/layout/dac_array.mag: layout/dac_array.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/dac_array.log 2>&1 \
+	    || { tail -20 build/layout/dac_array.log; exit 1; }
+	@grep -q 'drc errors 0$$' build/layout/dac_array.log \
+	    || { grep 'dac_array:' build/layout/dac_array.log; exit 1; }
 
 # ----------------------------------------------------------------------------
 # SAR logic
