@@ -184,63 +184,3 @@ C {lab_pin.sym} 2100 230 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2060 260 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2100 290 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2100 260 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {capa.sym} 2600 260 0 0 {name=CWG
-value=400f
-format="@name @pinlist @value"}
-C {lab_pin.sym} 2600 230 0 1 {name=l45 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 2600 290 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {wire load estimate} 2660 300 0 0 0.25 0.25 {}
-C {capa.sym} 0 520 0 0 {name=CWB7
-value=120f
-format="@name @pinlist @value"}
-C {lab_pin.sym} 0 490 0 1 {name=l47 sig_type=std_logic lab=b7}
-C {lab_pin.sym} 0 550 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {wire load estimate} 60 560 0 0 0.25 0.25 {}
-C {capa.sym} 520 520 0 0 {name=CWB6
-value=90f
-format="@name @pinlist @value"}
-C {lab_pin.sym} 520 490 0 1 {name=l49 sig_type=std_logic lab=b6}
-C {lab_pin.sym} 520 550 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {wire load estimate} 580 560 0 0 0.25 0.25 {}
-C {capa.sym} 1040 520 0 0 {name=CWB5
-value=70f
-format="@name @pinlist @value"}
-C {lab_pin.sym} 1040 490 0 1 {name=l51 sig_type=std_logic lab=b5}
-C {lab_pin.sym} 1040 550 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {wire load estimate} 1100 560 0 0 0.25 0.25 {}
-C {capa.sym} 1560 520 0 0 {name=CWB4
-value=55f
-format="@name @pinlist @value"}
-C {lab_pin.sym} 1560 490 0 1 {name=l53 sig_type=std_logic lab=b4}
-C {lab_pin.sym} 1560 550 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {wire load estimate} 1620 560 0 0 0.25 0.25 {}
-C {capa.sym} 2080 520 0 0 {name=CWB3
-value=45f
-format="@name @pinlist @value"}
-C {lab_pin.sym} 2080 490 0 1 {name=l55 sig_type=std_logic lab=b3}
-C {lab_pin.sym} 2080 550 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {wire load estimate} 2140 560 0 0 0.25 0.25 {}
-C {capa.sym} 2600 520 0 0 {name=CWB2
-value=35f
-format="@name @pinlist @value"}
-C {lab_pin.sym} 2600 490 0 1 {name=l57 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 2600 550 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {wire load estimate} 2660 560 0 0 0.25 0.25 {}
-C {capa.sym} 0 780 0 0 {name=CWB1
-value=30f
-format="@name @pinlist @value"}
-C {lab_pin.sym} 0 750 0 1 {name=l59 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 0 810 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {wire load estimate} 60 820 0 0 0.25 0.25 {}
-C {capa.sym} 520 780 0 0 {name=CWB0
-value=25f
-format="@name @pinlist @value"}
-C {lab_pin.sym} 520 750 0 1 {name=l61 sig_type=std_logic lab=b0}
-C {lab_pin.sym} 520 810 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {wire load estimate} 580 820 0 0 0.25 0.25 {}
-C {capa.sym} 1040 780 0 0 {name=CWR
-value=40f
-format="@name @pinlist @value"}
-C {lab_pin.sym} 1040 750 0 1 {name=l63 sig_type=std_logic lab=bref}
-C {lab_pin.sym} 1040 810 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {wire load estimate} 1100 820 0 0 0.25 0.25 {}
