@@ -259,6 +259,23 @@ for {set j 17} {$j >= 0} {incr j -1} {
     }
     puts $map [string trimright [join $line " "]]
 }
+
+# units and centroid of each net, in sites from the array centre
+puts $map ""
+foreach net $spine_nets {
+    set count 0
+    set sum_i 0.0
+    set sum_j 0.0
+    dict for {key name} $site {
+        if {$name ne $net} continue
+        lassign [split $key ,] i j
+        incr count
+        set sum_i [expr {$sum_i + $i - 7.5}]
+        set sum_j [expr {$sum_j + $j - 8.5}]
+    }
+    puts $map [format "%-4s %3d units, centroid %+.2f %+.2f" $net $count \
+        [expr {$sum_i / $count}] [expr {$sum_j / $count}]]
+}
 close $map
 
 drc style drc(full)
@@ -268,6 +285,7 @@ drc check
 drc catchup
 set errors [drc list count total]
 puts [format "dac_array: %.2f x %.2f um, drc errors %d" [expr {$width + 6}] $height $errors]
-save build/layout/dac_array.mag
-gds write build/layout/dac_array.gds
+cd build/layout
+save dac_array.mag
+gds write dac_array.gds
 quit -noprompt
