@@ -21,23 +21,23 @@ set diff_x0   1.5
 set diff_x1   11.5
 
 # port order of the schematic, then the metal3 spines at the right
-set ports     {vss gate b7 b6 b5 b4 b3 b2 b1 b0 bref bh}
+set ports      {vss gate b7 b6 b5 b4 b3 b2 b1 b0 bref bh}
 set spine_nets {b7 b6 b5 b4 b3 b2 b1 b0 bref bh}
-set spine_x0  [expr {$columns * $pitch_x + 2.0}]
-set spine_p   1.2
-set spine_w   0.6
+set spine_x0   [expr {$columns * $pitch_x + 2.0}]
+set spine_p    1.2
+set spine_w    0.6
 
 # ----------------------------------------------------------------------------
 # Unit assignment
 # ----------------------------------------------------------------------------
 # Inner sites (i 0..15, j 0..17) sit inside the dummy ring. Each lower-half
 # site (j < 9) is paired with its image through the array centre,
-# (15 - i, 17 - j), which carries the same bit, so every bit has its
-# centroid at the centre:
+# (15 - i, 17 - j), which carries the same bit, so every bit but b0 and bh
+# has its centroid at the centre:
 #   centre block, i 5..10, j 6..8   bref, with b0 at (7,8) and b1 at (8,8)
 #   image of b0                     bh at (8,9), the half-LSB unit
 #   other lower-half sites          serpentine over j, bit 7 - v2(k) for the
-#                                   k-th site, k = 1..127 without 64
+#                                   k-th site, k = 1..127 without 64 (b1)
 # v2 is the number of trailing zero bits, so the bits interleave as a ruler
 # (b7 every other site, b6 every fourth, ...).
 proc trailing_zeros {k} {
@@ -92,7 +92,7 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Unit body: tap, source, gate and drain. Returns nothing; the gate poly is
+# Unit body: diffusion with its source and drain contacts. The gate poly is
 # drawn by the caller, because the active units share one strip per row.
 proc unit_body {x y} {
     global diff_x0 diff_x1
