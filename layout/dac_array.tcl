@@ -13,19 +13,26 @@
 set columns   18
 set rows      20
 set pitch_x   13.0
-set line_w    0.34
-set line_p    0.64
-set channel_y 7.6
+set line_w    0.32
+set line_p    0.9
+set channel_y 7.2
 
 set diff_x0   1.5
 set diff_x1   11.5
 
-# port order of the schematic, then the metal3 spines at the right
+# port order of the schematic, the bit lines from the bottom of a channel
+# and the metal3 spines at the right
 set ports      {vss gate b7 b6 b5 b4 b3 b2 b1 b0 bref bh}
-set spine_nets {b7 b6 b5 b4 b3 b2 b1 b0 bref bh}
+set line_nets  {b7 b6 b5 b4 b3 b2 b1 b0 bh bref}
+set spine_nets {b7 b6 b5 b4 b3 b2 b1 b0 bh}
 set spine_x0   [expr {$columns * $pitch_x + 2.0}]
-set spine_p    1.2
+set spine_p    2.0
 set spine_w    0.6
+
+# The bref lines stop at the reference block and meet a spine of their own
+# between columns 8 and 9. They stay short because the bref node sets a pole
+# of the reference loop in dac_steer.
+set centre_x   [expr {9 * $pitch_x - 0.3}]
 
 # ----------------------------------------------------------------------------
 # Unit assignment
@@ -87,6 +94,14 @@ proc assign_units {} {
 # ----------------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------------
+proc spine_x {net} {
+    global spine_nets spine_x0 spine_p centre_x
+    if {$net eq "bref"} {
+        return $centre_x
+    }
+    return [expr {$spine_x0 + [lsearch $spine_nets $net] * $spine_p}]
+}
+
 proc rect {layer x0 y0 x1 y1} {
     box {*}[lmap v [list $x0 $y0 $x1 $y1] {format %.3fum $v}]
     paint $layer
@@ -98,14 +113,18 @@ proc unit_body {x y} {
     global diff_x0 diff_x1
     set a [expr {$x + $diff_x0}]
     set b [expr {$x + $diff_x1}]
-    rect ndiff $a [expr {$y + 0.9}] $b [expr {$y + 7.1}]
-    rect li    [expr {$a + 0.1}] [expr {$y + 1.0}] [expr {$b - 0.1}] [expr {$y + 1.4}]
-    rect ndc   [expr {$a + 0.2}] [expr {$y + 1.05}] [expr {$b - 0.2}] [expr {$y + 1.35}]
-    rect mcon  [expr {$a + 0.2}] [expr {$y + 1.05}] [expr {$b - 0.2}] [expr {$y + 1.35}]
-    rect li    [expr {$a + 0.1}] [expr {$y + 6.6}] [expr {$b - 0.1}] [expr {$y + 7.0}]
-    rect ndc   [expr {$a + 0.2}] [expr {$y + 6.65}] [expr {$b - 0.2}] [expr {$y + 6.95}]
-    rect mcon  [expr {$a + 0.2}] [expr {$y + 6.65}] [expr {$b - 0.2}] [expr {$y + 6.95}]
-    rect m1    $a [expr {$y + 6.5}] $b [expr {$y + 7.1}]
+    rect ndiff $a [expr {$y + 0.9}] $b [expr {$y + 6.7}]
+    rect li    [expr {$a + 0.1}] [expr {$y + 1.0}] [expr {$b - 0.1}] [expr {$y + 1.2}]
+    rect ndc   [expr {$a + 0.2}] [expr {$y + 1.0}] [expr {$b - 0.2}] [expr {$y + 1.2}]
+    rect mcon  [expr {$a + 0.2}] [expr {$y + 1.0}] [expr {$b - 0.2}] [expr {$y + 1.2}]
+
+    # The drain contact covers only the middle 1 um: a full-width strip
+    # doubles the drain-to-gate wiring capacitance, which costs phase margin
+    # in the reference loop, and the unit currents are only nanoamperes.
+    rect li    [expr {$a + 4.4}] [expr {$y + 6.4}] [expr {$b - 4.4}] [expr {$y + 6.6}]
+    rect ndc   [expr {$a + 4.5}] [expr {$y + 6.4}] [expr {$b - 4.5}] [expr {$y + 6.6}]
+    rect mcon  [expr {$a + 4.5}] [expr {$y + 6.4}] [expr {$b - 4.5}] [expr {$y + 6.6}]
+    rect m1    [expr {$a + 4.4}] [expr {$y + 6.3}] [expr {$b - 4.4}] [expr {$y + 6.7}]
 }
 
 # Dummy: its own gate piece, tied with the drain to the vss strip by a
@@ -117,26 +136,26 @@ proc dummy {x y side} {
         set j0 [expr {$x + 0.2}]
         set p0 [expr {$x + 0.2}]
         set p1 [expr {$x + $diff_x1 + 0.3}]
-        rect m1 $j0 [expr {$y + 6.5}] [expr {$x + $diff_x0}] [expr {$y + 7.1}]
+        rect m1 $j0 [expr {$y + 6.3}] [expr {$x + $diff_x0 + 4.5}] [expr {$y + 6.7}]
     } else {
         set j0 [expr {$x + 12.1}]
         set p0 [expr {$x + $diff_x0 - 0.3}]
         set p1 [expr {$x + 12.8}]
-        rect m1 [expr {$x + $diff_x1}] [expr {$y + 6.5}] [expr {$j0 + 0.7}] [expr {$y + 7.1}]
+        rect m1 [expr {$x + $diff_x1 - 4.5}] [expr {$y + 6.3}] [expr {$j0 + 0.7}] [expr {$y + 6.7}]
     }
     set j1 [expr {$j0 + 0.7}]
-    rect poly $p0 [expr {$y + 1.5}] $p1 [expr {$y + 6.5}]
-    rect li   [expr {$j0 + 0.1}] [expr {$y + 3.6}] [expr {$j1 - 0.1}] [expr {$y + 4.4}]
-    rect pc   [expr {$j0 + 0.15}] [expr {$y + 3.75}] [expr {$j1 - 0.15}] [expr {$y + 4.25}]
-    rect mcon [expr {$j0 + 0.15}] [expr {$y + 3.75}] [expr {$j1 - 0.15}] [expr {$y + 4.25}]
-    rect m1   $j0 [expr {$y + 1.0}] $j1 [expr {$y + 7.1}]
+    rect poly $p0 [expr {$y + 1.3}] $p1 [expr {$y + 6.3}]
+    rect li   [expr {$j0 + 0.1}] [expr {$y + 3.4}] [expr {$j1 - 0.1}] [expr {$y + 4.2}]
+    rect pc   [expr {$j0 + 0.15}] [expr {$y + 3.55}] [expr {$j1 - 0.15}] [expr {$y + 4.05}]
+    rect mcon [expr {$j0 + 0.15}] [expr {$y + 3.55}] [expr {$j1 - 0.15}] [expr {$y + 4.05}]
+    rect m1   $j0 [expr {$y + 1.0}] $j1 [expr {$y + 6.7}]
 }
 
 # Drain riser from the drain strip to the unit's bit line in the channel.
 proc riser {x y slot} {
     global channel_y line_p line_w
     set line_y [expr {$y + $channel_y + $slot * $line_p}]
-    rect m1 [expr {$x + 6.0}] [expr {$y + 6.5}] [expr {$x + 7.0}] [expr {$line_y + $line_w + 0.05}]
+    rect m1 [expr {$x + 6.0}] [expr {$y + 6.3}] [expr {$x + 7.0}] [expr {$line_y + $line_w + 0.05}]
     rect v1 [expr {$x + 6.36}] [expr {$line_y + 0.03}] [expr {$x + 6.64}] [expr {$line_y + $line_w - 0.03}]
 }
 
@@ -150,7 +169,7 @@ set slots [dict create]
 set max_slots 0
 for {set j 0} {$j < 18} {incr j} {
     set nets {}
-    foreach net $spine_nets {
+    foreach net $line_nets {
         for {set i 0} {$i < 16} {incr i} {
             if {[dict get $site $i,$j] eq $net} {
                 lappend nets $net
@@ -176,7 +195,7 @@ for {set row 0} {$row < $rows} {incr row} {
     rect li   -0.4 [expr {$y + 0.15}] [expr {$width + 0.4}] [expr {$y + 0.45}]
     rect psc  -0.3 [expr {$y + 0.2}] [expr {$width + 0.3}] [expr {$y + 0.4}]
     rect mcon -0.3 [expr {$y + 0.2}] [expr {$width + 0.3}] [expr {$y + 0.4}]
-    rect m1   -3.2 [expr {$y - 0.1}] [expr {$width + 0.5}] [expr {$y + 1.5}]
+    rect m1   -3.2 [expr {$y - 0.1}] [expr {$width + 0.5}] [expr {$y + 1.3}]
 
     # vss strip onto the metal3 spine at the left
     rect v1   -2.8 [expr {$y + 0.3}] -2.2 [expr {$y + 0.9}]
@@ -195,15 +214,15 @@ for {set row 0} {$row < $rows} {incr row} {
 
     # gate strip of the active units, with its contact left of column 1
     set j [expr {$row - 1}]
-    rect poly [expr {$pitch_x - 0.5}] [expr {$y + 1.5}] \
-        [expr {16 * $pitch_x + $diff_x1 + 0.3}] [expr {$y + 6.5}]
-    rect li   [expr {$pitch_x - 0.4}] [expr {$y + 3.6}] [expr {$pitch_x + 0.3}] [expr {$y + 4.4}]
-    rect pc   [expr {$pitch_x - 0.3}] [expr {$y + 3.75}] [expr {$pitch_x + 0.2}] [expr {$y + 4.25}]
-    rect mcon [expr {$pitch_x - 0.3}] [expr {$y + 3.75}] [expr {$pitch_x + 0.2}] [expr {$y + 4.25}]
-    rect m1   [expr {$pitch_x - 0.45}] [expr {$y + 3.5}] [expr {$pitch_x + 0.35}] [expr {$y + 4.5}]
-    rect v1   [expr {$pitch_x - 0.3}] [expr {$y + 3.75}] [expr {$pitch_x + 0.2}] [expr {$y + 4.25}]
-    rect m2   [expr {$pitch_x - 0.45}] [expr {$y + 3.5}] [expr {$pitch_x + 0.35}] [expr {$y + 4.5}]
-    rect v2   [expr {$pitch_x - 0.25}] [expr {$y + 3.8}] [expr {$pitch_x + 0.15}] [expr {$y + 4.2}]
+    rect poly [expr {$pitch_x - 0.5}] [expr {$y + 1.3}] \
+        [expr {16 * $pitch_x + $diff_x1 + 0.3}] [expr {$y + 6.3}]
+    rect li   [expr {$pitch_x - 0.4}] [expr {$y + 3.4}] [expr {$pitch_x + 0.3}] [expr {$y + 4.2}]
+    rect pc   [expr {$pitch_x - 0.3}] [expr {$y + 3.55}] [expr {$pitch_x + 0.2}] [expr {$y + 4.05}]
+    rect mcon [expr {$pitch_x - 0.3}] [expr {$y + 3.55}] [expr {$pitch_x + 0.2}] [expr {$y + 4.05}]
+    rect m1   [expr {$pitch_x - 0.45}] [expr {$y + 3.3}] [expr {$pitch_x + 0.35}] [expr {$y + 4.3}]
+    rect v1   [expr {$pitch_x - 0.3}] [expr {$y + 3.55}] [expr {$pitch_x + 0.2}] [expr {$y + 4.05}]
+    rect m2   [expr {$pitch_x - 0.45}] [expr {$y + 3.3}] [expr {$pitch_x + 0.35}] [expr {$y + 4.3}]
+    rect v2   [expr {$pitch_x - 0.25}] [expr {$y + 3.6}] [expr {$pitch_x + 0.15}] [expr {$y + 4.0}]
 
     # drains onto the bit lines, each line running to its spine
     set nets [dict get $slots $j]
@@ -215,9 +234,10 @@ for {set row 0} {$row < $rows} {incr row} {
         set slot [lsearch $nets $net]
         set line_y [expr {$y + $channel_y + $slot * $line_p}]
         for {set first 0} {[dict get $site $first,$j] ne $net} {incr first} {}
-        set spine [expr {$spine_x0 + [lsearch $spine_nets $net] * $spine_p}]
-        rect m2 [expr {($first + 1) * $pitch_x + 5.9}] $line_y \
-            [expr {$spine + $spine_w + 0.1}] [expr {$line_y + $line_w}]
+        for {set last 15} {[dict get $site $last,$j] ne $net} {incr last -1} {}
+        set spine [spine_x $net]
+        set end [expr {max($spine + $spine_w + 0.1, ($last + 1) * $pitch_x + 7.1)}]
+        rect m2 [expr {($first + 1) * $pitch_x + 5.9}] $line_y $end [expr {$line_y + $line_w}]
         rect v2 [expr {$spine + 0.15}] [expr {$line_y + 0.02}] \
             [expr {$spine + $spine_w - 0.15}] [expr {$line_y + $line_w - 0.02}]
     }
@@ -229,9 +249,11 @@ for {set row 0} {$row < $rows} {incr row} {
 set top [expr {$height + 1.0}]
 rect m3 -3.1 -0.5 -1.9 $top
 rect m3 [expr {$pitch_x - 0.55}] [expr {$pitch_y - 0.5}] [expr {$pitch_x + 0.45}] $top
-foreach net $spine_nets {
-    set spine [expr {$spine_x0 + [lsearch $spine_nets $net] * $spine_p}]
-    rect m3 $spine -0.5 [expr {$spine + $spine_w}] $top
+foreach net $line_nets {
+    for {set j 0} {[lsearch [dict get $slots $j] $net] < 0} {incr j} {}
+    set bottom [expr {($j + 1) * $pitch_y + $channel_y - 0.5}]
+    set spine [spine_x $net]
+    rect m3 $spine $bottom [expr {$spine + $spine_w}] $top
 }
 
 proc port_label {net x0 x1 y} {
@@ -242,8 +264,8 @@ proc port_label {net x0 x1 y} {
 }
 port_label vss  -3.1 -1.9 $top
 port_label gate [expr {$pitch_x - 0.55}] [expr {$pitch_x + 0.45}] $top
-foreach net $spine_nets {
-    set spine [expr {$spine_x0 + [lsearch $spine_nets $net] * $spine_p}]
+foreach net $line_nets {
+    set spine [spine_x $net]
     port_label $net $spine [expr {$spine + $spine_w}] $top
 }
 
@@ -262,7 +284,7 @@ for {set j 17} {$j >= 0} {incr j -1} {
 
 # units and centroid of each net, in sites from the array centre
 puts $map ""
-foreach net $spine_nets {
+foreach net $line_nets {
     set count 0
     set sum_i 0.0
     set sum_j 0.0
