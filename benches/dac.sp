@@ -39,7 +39,7 @@ vdb1 db1 0 {vdd}
 vdb0 db0 0 {vdd}
 
 xsteer  vdd 0 ref bias d7 d6 d5 d4 d3 d2 d1 d0 db7 db6 db5 db4 db3 db2 db1 db0
-+       out vdd gate b7 b6 b5 b4 b3 b2 b1 b0 bref bh vdd vdd vdd vdd 0 vdd dac_steer
++       out vdd gate b7 b6 b5 b4 b3 b2 b1 b0 bref bh vdd vdd vdd vdd 0 0 dac_steer
 xarray  0 gate b7 b6 b5 b4 b3 b2 b1 b0 bref bh dac_array
 
 .control

@@ -64,7 +64,7 @@ rlow    0       dlow    10k
 xsteer  vdd 0 ref ib_dac
 +       dhigh dlow dlow dlow dlow dlow dlow dlow
 +       dlow dhigh dhigh dhigh dhigh dhigh dhigh dhigh
-+       x dump line_steer b7 b6 b5 b4 b3 b2 b1 b0 bref bh is son soff son soff son dac_steer
++       x dump line_steer b7 b6 b5 b4 b3 b2 b1 b0 bref bh is son soff son soff soff dac_steer
 vprobe  line_array line_steer dc 0 ac 0
 iprobe  0       line_array dc 0 ac 0
 xarray  0 line_array b7 b6 b5 b4 b3 b2 b1 b0 bref bh dac_array

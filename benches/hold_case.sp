@@ -18,7 +18,7 @@ xsc vhv vdd 0 iref top sense ib_sense ib_ref ib_cas
 + s1 s1_b s2 s2_b s34 s34_b s56 s56_b is x_ir ref_sc sc_interface
 xinv vdd is x_cs inversion_mirror
 xsteer vdd 0 ref ib_dac d7 d6 d5 d4 d3 d2 d1 d0 db7 db6 db5 db4 db3 db2 db1 db0
-+ x dump gate b7 b6 b5 b4 b3 b2 b1 b0 bref bh is s1_b s34 s34_b s56 s56_b dac_steer
++ x dump gate b7 b6 b5 b4 b3 b2 b1 b0 bref bh is s1_b s34 s34_b s56 s1 dac_steer
 xarray 0 gate b7 b6 b5 b4 b3 b2 b1 b0 bref bh dac_array
 xcmp vdd 0 x rst rst_b ib_comp comp comparator
 xdrv vhv vdd 0 phi0 phi1 phi2 phi34 cmp_rst zero zero zero zero zero zero zero zero

@@ -58,9 +58,10 @@ vrefdac ref      ref_dac 0
 xsteer  vdd 0 ref_dac ib_dac
 +       dlow dlow dlow dlow dlow dlow dlow dlow
 +       dhigh dhigh dhigh dhigh dhigh dhigh dhigh dhigh
-+       x vdd gate b7 b6 b5 b4 b3 b2 b1 b0 bref_steer dac_steer
++       x vdd gate b7 b6 b5 b4 b3 b2 b1 b0 bref_steer bh vdd
++       dhigh dlow dhigh dlow dlow dac_steer
 vbref   bref_steer bref 0
-xarray  0 gate b7 b6 b5 b4 b3 b2 b1 b0 bref vdd dac_array
+xarray  0 gate b7 b6 b5 b4 b3 b2 b1 b0 bref bh dac_array
 
 .control
 set num_threads=1

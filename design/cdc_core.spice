@@ -18,7 +18,7 @@ xinv vdd is x inversion_mirror
 
 * ratiometric DAC
 xsteer vdd vss ref ib_dac d7 d6 d5 d4 d3 d2 d1 d0 db7 db6 db5 db4 db3 db2 db1 db0
-+ x dump gate b7 b6 b5 b4 b3 b2 b1 b0 bref bh is s1_b s34 s34_b s56 s56_b dac_steer
++ x dump gate b7 b6 b5 b4 b3 b2 b1 b0 bref bh is s1_b s34 s34_b s56 s1 dac_steer
 xarray vss gate b7 b6 b5 b4 b3 b2 b1 b0 bref bh dac_array
 
 * comparator

@@ -43,7 +43,7 @@ C {ipin.sym} -400 1020 0 0 {name=p35 lab=s1_b}
 C {ipin.sym} -400 1050 0 0 {name=p36 lab=s34}
 C {ipin.sym} -400 1080 0 0 {name=p37 lab=s34_b}
 C {ipin.sym} -400 1110 0 0 {name=p38 lab=s56}
-C {ipin.sym} -400 1140 0 0 {name=p39 lab=s56_b}
+C {ipin.sym} -400 1140 0 0 {name=p39 lab=s1}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP[7:0]
 model=pfet_01v8
 spiceprefix=X
@@ -828,13 +828,13 @@ C {lab_pin.sym} 0 2630 0 1 {name=l206 sig_type=std_logic lab=vss}
 T {wire load estimate} 60 2640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 2600 0 0 {name=CRH
 model=cap_mim_m3_1
-W=32
-L=32
+W=45
+L=45
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {lab_pin.sym} 2080 2570 0 1 {name=l219 sig_type=std_logic lab=ref_held}
 C {lab_pin.sym} 2080 2630 0 1 {name=l220 sig_type=std_logic lab=vdd}
-T {2 pF keeps the switch charge under 0.2 mV} 2140 2640 0 0 0.25 0.25 {}
+T {4 pF keeps the switch charge under 0.2 mV} 2140 2640 0 0 0.25 0.25 {}
 C {capa.sym} 2600 2600 0 0 {name=CWRH
 value=5f
 format="@name @pinlist @value"}
@@ -861,9 +861,9 @@ ad=0.2436
 as=0.2436
 pd=1
 ps=1}
-C {lab_pin.sym} 20 3090 0 1 {name=l225 sig_type=std_logic lab=ref_held}
+C {lab_pin.sym} 20 3090 0 1 {name=l225 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} -20 3120 0 0 {name=l226 sig_type=std_logic lab=s34_b}
-C {lab_pin.sym} 20 3150 0 1 {name=l227 sig_type=std_logic lab=ref_mid2}
+C {lab_pin.sym} 20 3150 0 1 {name=l227 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 20 3120 0 1 {name=l228 sig_type=std_logic lab=vss}
 T {opens first, at the plate reset} 60 3160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 3120 0 0 {name=MRAD
@@ -877,43 +877,11 @@ ad=0
 as=0.1218
 pd=0
 ps=1.42}
-C {lab_pin.sym} 540 3090 0 1 {name=l229 sig_type=std_logic lab=ref_held}
+C {lab_pin.sym} 540 3090 0 1 {name=l229 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} 500 3120 0 0 {name=l230 sig_type=std_logic lab=s34}
-C {lab_pin.sym} 540 3150 0 1 {name=l231 sig_type=std_logic lab=ref_held}
+C {lab_pin.sym} 540 3150 0 1 {name=l231 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} 540 3120 0 1 {name=l232 sig_type=std_logic lab=vss}
-T {half-size dummy on the held side} 580 3160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 3120 0 0 {name=MRC
-model=nfet_g5v0d10v5
-spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=0.84
-L=0.5
-nf=1
-ad=0.2436
-as=0.2436
-pd=1
-ps=1}
-C {lab_pin.sym} 1060 3090 0 1 {name=l233 sig_type=std_logic lab=ref_mid2}
-C {lab_pin.sym} 1020 3120 0 0 {name=l234 sig_type=std_logic lab=s56_b}
-C {lab_pin.sym} 1060 3150 0 1 {name=l235 sig_type=std_logic lab=ref_mid1}
-C {lab_pin.sym} 1060 3120 0 1 {name=l236 sig_type=std_logic lab=vss}
-T {open while tracking} 1100 3160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 3120 0 0 {name=MRCD
-model=nfet_g5v0d10v5
-spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=0.42
-L=0.5
-nf=1
-ad=0
-as=0.1218
-pd=0
-ps=1.42}
-C {lab_pin.sym} 1580 3090 0 1 {name=l237 sig_type=std_logic lab=ref_mid2}
-C {lab_pin.sym} 1540 3120 0 0 {name=l238 sig_type=std_logic lab=s56}
-C {lab_pin.sym} 1580 3150 0 1 {name=l239 sig_type=std_logic lab=ref_mid2}
-C {lab_pin.sym} 1580 3120 0 1 {name=l240 sig_type=std_logic lab=vss}
-T {half-size dummy on the held side} 1620 3160 0 0 0.25 0.25 {}
+T {half-size dummy on the middle node} 580 3160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2080 3120 0 0 {name=MRB
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -925,11 +893,11 @@ ad=0.2436
 as=0.2436
 pd=1
 ps=1}
-C {lab_pin.sym} 2100 3090 0 1 {name=l241 sig_type=std_logic lab=ref_mid1}
+C {lab_pin.sym} 2100 3090 0 1 {name=l241 sig_type=std_logic lab=ref_held}
 C {lab_pin.sym} 2060 3120 0 0 {name=l242 sig_type=std_logic lab=s1_b}
-C {lab_pin.sym} 2100 3150 0 1 {name=l243 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 2100 3150 0 1 {name=l243 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} 2100 3120 0 1 {name=l244 sig_type=std_logic lab=vss}
-T {closes last, when S1 opens} 2140 3160 0 0 0.25 0.25 {}
+T {held side, closes last, when S1 opens} 2140 3160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 3120 0 0 {name=MRR
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -942,44 +910,16 @@ as=0.2436
 pd=1
 ps=1}
 C {lab_pin.sym} 2620 3090 0 1 {name=l245 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 2580 3120 0 0 {name=l246 sig_type=std_logic lab=s34}
-C {lab_pin.sym} 2620 3150 0 1 {name=l247 sig_type=std_logic lab=ref_reset}
+C {lab_pin.sym} 2580 3120 0 0 {name=l246 sig_type=std_logic lab=s56}
+C {lab_pin.sym} 2620 3150 0 1 {name=l247 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} 2620 3120 0 1 {name=l248 sig_type=std_logic lab=vss}
-T {reset path for the warm-up} 2660 3160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3380 0 0 {name=MRS
-model=nfet_g5v0d10v5
-spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=0.84
-L=0.5
-nf=1
-ad=0.2436
-as=0.2436
-pd=1
-ps=1}
-C {lab_pin.sym} 20 3350 0 1 {name=l249 sig_type=std_logic lab=ref_reset}
-C {lab_pin.sym} -20 3380 0 0 {name=l250 sig_type=std_logic lab=s56}
-C {lab_pin.sym} 20 3410 0 1 {name=l251 sig_type=std_logic lab=ref_held}
-C {lab_pin.sym} 20 3380 0 1 {name=l252 sig_type=std_logic lab=vss}
-T {reset path for the warm-up} 60 3420 0 0 0.25 0.25 {}
+T {and while tracking, so the warm-up reaches it in reset} 2660 3160 0 0 0.25 0.25 {}
 C {capa.sym} 520 3380 0 0 {name=CWM1
 value=2f
 format="@name @pinlist @value"}
-C {lab_pin.sym} 520 3350 0 1 {name=l253 sig_type=std_logic lab=ref_mid1}
+C {lab_pin.sym} 520 3350 0 1 {name=l253 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} 520 3410 0 1 {name=l254 sig_type=std_logic lab=vss}
 T {wire load estimate} 580 3420 0 0 0.25 0.25 {}
-C {capa.sym} 1040 3380 0 0 {name=CWM2
-value=2f
-format="@name @pinlist @value"}
-C {lab_pin.sym} 1040 3350 0 1 {name=l255 sig_type=std_logic lab=ref_mid2}
-C {lab_pin.sym} 1040 3410 0 1 {name=l256 sig_type=std_logic lab=vss}
-T {wire load estimate} 1100 3420 0 0 0.25 0.25 {}
-C {capa.sym} 1560 3380 0 0 {name=CWRR
-value=2f
-format="@name @pinlist @value"}
-C {lab_pin.sym} 1560 3350 0 1 {name=l257 sig_type=std_logic lab=ref_reset}
-C {lab_pin.sym} 1560 3410 0 1 {name=l258 sig_type=std_logic lab=vss}
-T {wire load estimate} 1620 3420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 3380 0 0 {name=MCH
 model=pfet_01v8
 spiceprefix=X
@@ -1014,3 +954,19 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {lab_pin.sym} 0 3610 0 1 {name=l265 sig_type=std_logic lab=dump_base}
 C {lab_pin.sym} 0 3670 0 1 {name=l266 sig_type=std_logic lab=vss}
 T {keeps the dump level still} 60 3680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 3640 0 0 {name=MRBD
+model=nfet_g5v0d10v5
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.42
+L=0.5
+nf=1
+ad=0
+as=0.1218
+pd=0
+ps=1.42}
+C {lab_pin.sym} 540 3610 0 1 {name=l267 sig_type=std_logic lab=ref_held}
+C {lab_pin.sym} 500 3640 0 0 {name=l268 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 540 3670 0 1 {name=l269 sig_type=std_logic lab=ref_held}
+C {lab_pin.sym} 540 3640 0 1 {name=l270 sig_type=std_logic lab=vss}
+T {half-size dummy on the held side} 580 3680 0 0 0.25 0.25 {}

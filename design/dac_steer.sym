@@ -124,6 +124,6 @@ T {s34_b} -95 374 0 0 0.2 0.2 {}
 B 5 -122.5 397.5 -117.5 402.5 {name=s56 dir=in}
 L 4 -120 400 -100 400 {}
 T {s56} -95 394 0 0 0.2 0.2 {}
-B 5 -122.5 417.5 -117.5 422.5 {name=s56_b dir=in}
+B 5 -122.5 417.5 -117.5 422.5 {name=s1 dir=in}
 L 4 -120 420 -100 420 {}
-T {s56_b} -95 414 0 0 0.2 0.2 {}
+T {s1} -95 414 0 0 0.2 0.2 {}
