@@ -177,3 +177,70 @@ A control loop that chose the electrode with `if $label eq 1p5` took every
 branch, because eq compares the labels as numbers, and a raw file named
 convert_$label.raw lost its label to the variable name. The case decks were
 replaced by one deck per electrode with its parameters set by the case runner.
+
+1.22 Reference copies bent the transfer beyond the INL limit
+--------------------------------------------------------------
+
+With one 25 um2 reference copy per side, 20 mismatch draws of the mirrors bench
+at the slow corner gave a standard deviation of 3.4 % for the difference of the
+two reference-copy gains (c - d) and a bend of up to 2.35 LSB. The diode, half
+copy and reference copy of each side are now 40, 20 and 20 units of W 5 um,
+L 5 um. Three sizes were tried, all with the mirrors bench and the frontend
+bench at slow, typical and fast:
+
+- 20, 10 and 10 units with a 4 nA standing bias: bend up to 0.96 LSB (slow) and
+  0.78 LSB (fast), held split within 1.0 LSB.
+- 40, 20 and 20 units with a 4 nA, then a 12 nA standing bias: bend up to
+  0.56 LSB at slow, but the Cr branch at 20 pF no longer settled in the 100 us
+  charge (held split up to 3.2 LSB in the first conversion at slow).
+- 12, 6 and 6 units of W 10 um, L 10 um (the same area as 48, 24 and 24):
+  held split 15 LSB in the first conversion at slow.
+
+The kept size, 40, 20 and 20 units with a 24 nA standing bias, gives a bend of
+at most 0.45 LSB (slow) and 0.40 LSB (fast) and a held split within 1.21 LSB.
+
+1.23 Diode nodes started each charge from 0 V
+---------------------------------------------
+
+S3 and S4 clamped the bottom plates to vss in reset, so each diode node had
+to charge its gate capacitance from 0 V with its own small current when the
+charge cycle began. With the larger diodes the Cr branch at 20 pF had not
+reached its current when the hold began. S3 and S4 now clamp each plate to a
+follower one cascode-bias Vgs below ib_cas (about the diode's own level), and
+the Cr side has its own follower so that the electrode's discharge through
+Cs does not pull it down. The standing bias went from 4 to 24 nA, which
+shortens the Cr branch's time constant at 20 pF.
+
+1.24 Reference-copy gain 2 % high at the fast corner
+-----------------------------------------------------
+
+The mirrors bench showed the sense side's copies 2.1 to 3.0 % above their
+nominal ratio at the fast corner with no mismatch, against 0.2 to 0.4 % on
+the Cr side, which alone bent the transfer by 0.56 LSB. At 50 nA the diode's
+two cascodes needed a large Vgs with their drain at the low diode voltage,
+so the diode ran at a lower Vds than its copies. Each diode now has eight
+cascodes and each copy four, which keeps the diode saturated. The systematic
+bend fell to 0.08 LSB at fast.
+
+1.25 DAC loop phase margin fell with the extracted array
+--------------------------------------------------------
+
+The first layout put 262 fF on bref against the 40 fF estimate, 36 fF of it to
+the gate line, and the reference loop's phase margin fell to 45.2 degrees at
+typical and 44.1 degrees at fast. The drain contacts now cover only the middle
+1 um of each unit, the bit lines are on a 0.9 um pitch, the spines on 2.0 um,
+and bref has its own short spine at the centre. bref fell to 104 fF and the
+margin returned to 49.0, 51.4 and 47.8 degrees.
+
+1.26 Magic renamed the cell when saving into a folder
+-----------------------------------------------------
+
+`save build/layout/dac_array.mag` named the cell after the whole path, which
+then reached the GDS. The layout script changes into the folder before it
+saves.
+
+1.27 Blank layout picture
+-------------------------
+
+KLayout's save_image_with_options with the kit's layer properties wrote a
+blank PNG. The picture script uses save_image.
