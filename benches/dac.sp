@@ -77,7 +77,7 @@ let fullscale = i(vmeter)
 set fullscale_08 = $&fullscale
 let iu_pa = fullscale/255*1e12
 let fullscale_na = fullscale*1e9
-let fullscale_error_lsb = fullscale/$unit - 255
+let fullscale_error_lsb = abs(fullscale/$unit - 255)
 echo "iu_pa = $&iu_pa"
 echo "fullscale_na = $&fullscale_na"
 echo "fullscale_error_lsb = $&fullscale_error_lsb"
