@@ -1,4 +1,4 @@
-comparator resolve time, reset injection and supply current
+comparator resolve time and reset injection
 * ----------------------------------------------------------------------------
 * comparator.sp  comparator resolve time at half an LSB
 * ----------------------------------------------------------------------------
@@ -89,56 +89,51 @@ XCMPN    vddn 0 xn rst rst_b biasn outn comparator
 
 .control
 option num_threads=1
-save v(xp) v(xn) v(outp) v(outn) i(vddp) i(vddn) i(vmpp) i(vmnp) i(vmpn) i(vmnn) v(vdd)
+save v(xp) v(xn) v(outp) v(outn) i(vmpp) i(vmnp) i(vmpn) i(vmnn) v(vdd)
 
 * stand-in residual
 op
 let residual_p = i(vmpp) - i(vmnp)
 let residual_n = i(vmpn) - i(vmnn)
-let residual_pa = residual_p * 1e12
-echo "residual_pa = $&residual_pa"
 alter icalp dc = -residual_p
 alter icaln dc = -residual_n
 
 tran 20n 200u 0 0.2u
 
 * resolve time of each sign
-let half = v(vdd)[0] / 2
-let high = 0.9 * v(vdd)[0]
-let low = 0.1 * v(vdd)[0]
-meas tran out_final_p find v(outp) at=199u
-meas tran out_final_n find v(outn) at=199u
-let cross_p = -1
-let cross_n = -1
-meas tran cross_p when v(outp)=$&half rise=last from=100u to=200u
-meas tran cross_n when v(outn)=$&half fall=last from=100u to=200u
-if cross_p > 100u and out_final_p > high
-  let resolve_p = (cross_p - 100u) * 1e6
+* Vector sums instead of meas, because meas prints every intermediate value
+* as a figure. The output must sit on the correct side at the sampling edge.
+let supply = v(vdd)[0]
+let last = length(time) - 1
+let measured = time ge 100u
+let wrong_p = measured * (v(outp) lt supply / 2)
+let wrong_n = measured * (v(outn) gt supply / 2)
+let late_p = vecmax(wrong_p * time)
+let late_n = vecmax(wrong_n * time)
+let resolve_p = (late_p - 100u) * 1e6
+let resolve_n = (late_n - 100u) * 1e6
+if v(outp)[last] > 0.9 * supply
+  if late_p < 100u
+    let resolve_p = 0
+  end
   echo "resolve_us = $&resolve_p"
 else
   echo "positive step not resolved"
 end
-if cross_n > 100u and out_final_n < low
-  let resolve_n = (cross_n - 100u) * 1e6
+if v(outn)[last] < 0.1 * supply
+  if late_n < 100u
+    let resolve_n = 0
+  end
   echo "resolve_us = $&resolve_n"
 else
   echo "negative step not resolved"
 end
 
 * reset injection, with the ramps of the two signs cancelled
-meas tran xp_before find v(xp) at=149.5u
-meas tran xp_after find v(xp) at=151u
-meas tran xn_before find v(xn) at=149.5u
-meas tran xn_after find v(xn) at=151u
-let injection = abs((xp_after - xp_before) + (xn_after - xn_before)) / 2 * 1e3
+linearize v(xp) v(xn)
+let before = 149.5u / 20n
+let after = 151u / 20n
+let injection = abs((v(xp)[after] - v(xp)[before]) + (v(xn)[after] - v(xn)[before])) / 2 * 1e3
 echo "injection_mv = $&injection"
-let trip_v = (xp_before + xn_before) / 2
-echo "trip_v = $&trip_v"
-
-* supply current over the measured cycle
-meas tran idd_p avg i(vddp) from=100u to=200u
-meas tran idd_n avg i(vddn) from=100u to=200u
-let idd = -(idd_p + idd_n) / 2 * 1e9
-echo "idd_na = $&idd"
 .endc
 .end

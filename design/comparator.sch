@@ -394,3 +394,137 @@ format="@name @pinlist @value"}
 C {lab_pin.sym} 1040 1010 0 1 {name=l99 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1040 1070 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {wire load estimate} 1100 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1040 0 0 {name=MP3S
+model=pfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=1
+L=4
+nf=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58}
+C {lab_pin.sym} 1580 1070 0 1 {name=l101 sig_type=std_logic lab=p3}
+C {lab_pin.sym} 1540 1040 0 0 {name=l102 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1580 1010 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 1040 0 1 {name=l104 sig_type=std_logic lab=vdd}
+T {5 nA starve, latch} 1620 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1040 0 0 {name=MP3
+model=pfet_01v8_lvt
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.5
+L=0.5
+nf=1
+ad=0.145
+as=0.145
+pd=1.58
+ps=1.58}
+C {lab_pin.sym} 2100 1070 0 1 {name=l105 sig_type=std_logic lab=out_b}
+C {lab_pin.sym} 2060 1040 0 0 {name=l106 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2100 1010 0 1 {name=l107 sig_type=std_logic lab=p3}
+C {lab_pin.sym} 2100 1040 0 1 {name=l108 sig_type=std_logic lab=vdd}
+T {latch inverter} 2140 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1040 0 0 {name=MN3
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.42
+L=1
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42}
+C {lab_pin.sym} 2620 1010 0 1 {name=l109 sig_type=std_logic lab=out_b}
+C {lab_pin.sym} 2580 1040 0 0 {name=l110 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2620 1070 0 1 {name=l111 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2620 1040 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {latch inverter} 2660 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MN3S
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=1
+L=4
+nf=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58}
+C {lab_pin.sym} 20 1270 0 1 {name=l113 sig_type=std_logic lab=n3}
+C {lab_pin.sym} -20 1300 0 0 {name=l114 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 20 1330 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1300 0 1 {name=l116 sig_type=std_logic lab=vss}
+T {5 nA limit, latch} 60 1340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1300 0 0 {name=MPKS
+model=pfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=1
+L=4
+nf=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58}
+C {lab_pin.sym} 540 1330 0 1 {name=l117 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 500 1300 0 0 {name=l118 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 540 1270 0 1 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 1300 0 1 {name=l120 sig_type=std_logic lab=vdd}
+T {keeper 5 nA, half the second stage} 580 1340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1300 0 0 {name=MPK
+model=pfet_01v8_lvt
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.5
+L=0.5
+nf=1
+ad=0.145
+as=0.145
+pd=1.58
+ps=1.58}
+C {lab_pin.sym} 1060 1330 0 1 {name=l121 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1020 1300 0 0 {name=l122 sig_type=std_logic lab=out_b}
+C {lab_pin.sym} 1060 1270 0 1 {name=l123 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 1060 1300 0 1 {name=l124 sig_type=std_logic lab=vdd}
+T {keeper} 1100 1340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1300 0 0 {name=MNK
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.42
+L=1
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42}
+C {lab_pin.sym} 1580 1270 0 1 {name=l125 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1540 1300 0 0 {name=l126 sig_type=std_logic lab=out_b}
+C {lab_pin.sym} 1580 1330 0 1 {name=l127 sig_type=std_logic lab=nk}
+C {lab_pin.sym} 1580 1300 0 1 {name=l128 sig_type=std_logic lab=vss}
+T {keeper} 1620 1340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1300 0 0 {name=MNKS
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=1
+L=4
+nf=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58}
+C {lab_pin.sym} 2100 1270 0 1 {name=l129 sig_type=std_logic lab=nk}
+C {lab_pin.sym} 2060 1300 0 0 {name=l130 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 2100 1330 0 1 {name=l131 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 1300 0 1 {name=l132 sig_type=std_logic lab=vss}
+T {keeper 5 nA, a quarter of the second stage} 2140 1340 0 0 0.25 0.25 {}
+C {capa.sym} 2600 1300 0 0 {name=CWOUTB
+value=2f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 2600 1270 0 1 {name=l133 sig_type=std_logic lab=out_b}
+C {lab_pin.sym} 2600 1330 0 1 {name=l134 sig_type=std_logic lab=vss}
+T {wire load estimate} 2660 1340 0 0 0.25 0.25 {}
