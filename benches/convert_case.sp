@@ -12,12 +12,13 @@ xbench vhv vdd 0 code7 code6 code5 code4 code3 code2 code1 code0 valid cdc_bench
 .control
 set filetype=ascii
 save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
+save v(xbench.comp) v(xbench.xfix.clk)
 tran 0.5u 3.02m
 
 * Cr is read off the converter's own MIM capacitor at this corner
 let crv = @c.xbench.xcore.xsc.xcr.c1[capacitance]
 let csv = @c.xbench.xfix.cel[capacitance]
-write case.raw v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
+write case.raw v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(xbench.comp) v(xbench.xfix.clk)
 echo "$&csv $&crv" > case.txt
 .endc
 .end

@@ -303,7 +303,7 @@ ad=0.145
 as=0.145
 pd=1.58
 ps=1.58}
-C {lab_pin.sym} 20 810 0 1 {name=l73 sig_type=std_logic lab=out}
+C {lab_pin.sym} 20 810 0 1 {name=l73 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} -20 780 0 0 {name=l74 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 20 750 0 1 {name=l75 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 20 780 0 1 {name=l76 sig_type=std_logic lab=vdd}
@@ -319,7 +319,7 @@ ad=0.1218
 as=0.1218
 pd=1.42
 ps=1.42}
-C {lab_pin.sym} 540 750 0 1 {name=l77 sig_type=std_logic lab=out}
+C {lab_pin.sym} 540 750 0 1 {name=l77 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 500 780 0 0 {name=l78 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 540 810 0 1 {name=l79 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 540 780 0 1 {name=l80 sig_type=std_logic lab=vss}
@@ -335,7 +335,7 @@ ad=0.145
 as=0.145
 pd=1.58
 ps=1.58}
-C {lab_pin.sym} 1060 810 0 1 {name=l81 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1060 810 0 1 {name=l81 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 1020 780 0 0 {name=l82 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 1060 750 0 1 {name=l83 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 1060 780 0 1 {name=l84 sig_type=std_logic lab=vdd}
@@ -350,7 +350,7 @@ ad=0.1218
 as=0.1218
 pd=1.42
 ps=1.42}
-C {lab_pin.sym} 1580 750 0 1 {name=l85 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1580 750 0 1 {name=l85 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 1540 780 0 0 {name=l86 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 1580 810 0 1 {name=l87 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1580 780 0 1 {name=l88 sig_type=std_logic lab=vss}
@@ -473,7 +473,7 @@ C {lab_pin.sym} 540 1330 0 1 {name=l117 sig_type=std_logic lab=pk}
 C {lab_pin.sym} 500 1300 0 0 {name=l118 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 540 1270 0 1 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 1300 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {keeper 5 nA, half the second stage} 580 1340 0 0 0.25 0.25 {}
+T {keeper 5 nA, a quarter of the second stage sink} 580 1340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1300 0 0 {name=MPK
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -521,10 +521,42 @@ C {lab_pin.sym} 2100 1270 0 1 {name=l129 sig_type=std_logic lab=nk}
 C {lab_pin.sym} 2060 1300 0 0 {name=l130 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 2100 1330 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2100 1300 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {keeper 5 nA, a quarter of the second stage} 2140 1340 0 0 0.25 0.25 {}
+T {keeper 5 nA, half the second stage source} 2140 1340 0 0 0.25 0.25 {}
 C {capa.sym} 2600 1300 0 0 {name=CWOUTB
 value=2f
 format="@name @pinlist @value"}
 C {lab_pin.sym} 2600 1270 0 1 {name=l133 sig_type=std_logic lab=out_b}
 C {lab_pin.sym} 2600 1330 0 1 {name=l134 sig_type=std_logic lab=vss}
 T {wire load estimate} 2660 1340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=MPG
+model=pfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.42
+L=0.15
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42}
+C {lab_pin.sym} 20 1590 0 1 {name=l135 sig_type=std_logic lab=out}
+C {lab_pin.sym} -20 1560 0 0 {name=l136 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 20 1530 0 1 {name=l137 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 20 1560 0 1 {name=l138 sig_type=std_logic lab=vdd}
+T {opens the second stage in reset, so the latch holds} 60 1600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1560 0 0 {name=MNG
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.42
+L=0.15
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42}
+C {lab_pin.sym} 540 1530 0 1 {name=l139 sig_type=std_logic lab=out}
+C {lab_pin.sym} 500 1560 0 0 {name=l140 sig_type=std_logic lab=rst_b}
+C {lab_pin.sym} 540 1590 0 1 {name=l141 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 540 1560 0 1 {name=l142 sig_type=std_logic lab=vss}
+T {as MPG} 580 1600 0 0 0.25 0.25 {}

@@ -61,34 +61,34 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 0 0 0 {name=S2_n
 model=nfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=1
-L=0.5
+W=0.42
+L=10
 nf=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58}
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42}
 C {lab_pin.sym} 1060 -30 0 1 {name=l9 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1060 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {top reset} 1100 40 0 0 0.25 0.25 {}
+T {top reset, long L limits the discharge to tens of uA} 1100 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 0 0 0 {name=S2_p
 model=pfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=1
-L=0.5
+W=0.42
+L=10
 nf=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58}
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42}
 C {lab_pin.sym} 1580 30 0 1 {name=l13 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1540 0 0 0 {name=l14 sig_type=std_logic lab=s2_b}
 C {lab_pin.sym} 1580 -30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 0 0 1 {name=l16 sig_type=std_logic lab=vhv}
-T {PMOS half, minimum L} 1620 40 0 0 0.25 0.25 {}
+T {PMOS half, as long as the NMOS} 1620 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2080 0 0 0 {name=S3_n
 model=nfet_g5v0d10v5
 spiceprefix=X

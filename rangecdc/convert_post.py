@@ -10,6 +10,7 @@ import argparse
 import os
 import sys
 
+from rangecdc import comp_levels
 from rangecdc.codes import CodeError, decode, error_lsb, ideal_code, worst
 from rangecdc.rawfile import RawFileError, read_raw
 
@@ -51,8 +52,11 @@ def measure(folder, cases_file, vdd):
     lines = []
     errors = []
     codes_by_label = {}
+    undecided = []
     for label, cs, cr, raw in read_cases(os.path.join(folder, cases_file)):
         codes = case_codes(folder, raw, vdd)
+        undecided.append(comp_levels.record_undecided(
+            os.path.join(folder, raw), vdd, CONVERSIONS))
         if len(codes) < CONVERSIONS:
             raise CodeError(f"{label}: {len(codes)} conversions, "
                             f"expected {CONVERSIONS}")
@@ -67,6 +71,8 @@ def measure(folder, cases_file, vdd):
             errors.append(error)
             lines.append(f"error_lsb_{label}_{number} = {error:.3f}")
     lines.append(f"error_lsb = {worst(errors)[0]:.3f}")
+    if None not in undecided:
+        lines.append(f"comp_undecided = {sum(undecided)}")
     return lines, codes_by_label
 
 
