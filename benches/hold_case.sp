@@ -42,8 +42,16 @@ cw_rf ref   0 10f
 .control
 set filetype=ascii
 save i(vcs) i(vcr) i(vref)
+
+* every node of sc_interface, for the lowest voltage through the plate reset
+save v(vhv) v(vdd) v(iref) v(top) v(sense) v(ib_sense) v(ib_ref) v(ib_cas)
+save v(s1) v(s1_b) v(s2) v(s2_b) v(s34) v(s34_b) v(s56) v(s56_b)
+save v(is) v(x_ir) v(ref_sc)
+save v(xsc.cas_base) v(xsc.cr_bottom) v(xsc.cr_hold) v(xsc.diode1_drain)
+save v(xsc.diode2_drain) v(xsc.m1b_drain) v(xsc.m1c_drain) v(xsc.m2b_drain)
+save v(xsc.m2c_drain) v(xsc.sense_hold) v(xsc.warm_drain) v(xsc.warm_mid)
 tran 0.5u 2.0m
-write case.raw i(vcs) i(vcr) i(vref)
+write case.raw
 echo "done" > case.txt
 .endc
 .end

@@ -4,7 +4,8 @@
 """Reads the case list of the hold bench: a label and a raw file a line.
 
 The raw file holds i(vcs) (inversion mirror into x), i(vcr) (x into the Cr
-half copy) and i(vref) (the reference copies, I_sum/2).
+half copy), i(vref) (the reference copies, I_sum/2) and the voltage of every
+node of sc_interface.
 """
 import argparse
 import os
@@ -44,6 +45,16 @@ def drift(waves, start=HOLD_START, end=LAST_DECISION):
     return (last - first) / lsb, first / lsb, lsb
 
 
+def lowest_node(waves):
+    """Lowest voltage of any node in the record, and the node's name."""
+    nodes = {name: values for name, values in waves.items()
+             if name.startswith("v(")}
+    if not nodes:
+        raise CodeError("no node voltages in the record")
+    name = min(nodes, key=lambda node: float(np.min(nodes[node])))
+    return float(np.min(nodes[name])), name
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("cases", nargs="?", default="hold.cases")
@@ -51,18 +62,22 @@ def main(argv=None):
     args = parser.parse_args(argv)
     lines = []
     drifts = []
+    lows = []
     try:
         with open(os.path.join(args.folder, args.cases)) as handle:
             cases = [line.split() for line in handle if line.strip()]
         if not cases or any(len(fields) != 2 for fields in cases):
             raise CodeError(f"{args.cases}: expected lines of label and raw file")
         for label, raw in cases:
-            change, held, lsb = drift(read_raw(os.path.join(args.folder, raw)))
+            waves = read_raw(os.path.join(args.folder, raw))
+            change, held, lsb = drift(waves)
             drifts.append(change)
+            lows.append(lowest_node(waves)[0])
             lines.append(f"held_lsb_{label} = {held:.2f}")
             lines.append(f"lsb_pa_{label} = {lsb * 1e12:.2f}")
             lines.append(f"drift_lsb_{label} = {change:.3f}")
         lines.append(f"drift_lsb = {worst(drifts)[0]:.3f}")
+        lines.append(f"min_node_v = {min(lows):.4f}")
     except (CodeError, RawFileError, OSError) as error:
         print(f"hold_post: {error}", file=sys.stderr)
         return 1

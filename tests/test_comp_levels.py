@@ -7,6 +7,7 @@ import pytest
 from rangecdc import comp_levels
 from rangecdc.codes import CodeError
 from rangecdc.rawfile import RawFileError
+from rawwriter import write_raw
 
 VDD = 1.8
 PERIOD = 100e-6
@@ -104,22 +105,6 @@ def test_no_levels_fail():
         comp_levels.undecided([], VDD)
     with pytest.raises(CodeError):
         comp_levels.undecided([0.0, float("nan")], VDD)
-
-
-def write_raw(path, waves, points=None):
-    names = list(waves)
-    count = len(waves["time"])
-    lines = ["Title: comparator levels", "Date: none", "Plotname: Transient Analysis",
-             "Flags: real", f"No. Variables: {len(names)}",
-             f"No. Points: {count if points is None else points}", "Variables:"]
-    lines += [f"\t{i}\t{name}\t{'time' if i == 0 else 'voltage'}"
-              for i, name in enumerate(names)]
-    lines.append("Values:")
-    for point in range(count):
-        values = [waves[name][point] for name in names]
-        lines.append(f" {point}\t{values[0]:.9e}")
-        lines += [f"\t{value:.9e}" for value in values[1:]]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def test_record_from_raw_file(tmp_path):

@@ -9,6 +9,9 @@ import pytest
 from rangecdc import convert_post, hold_post
 from rangecdc.codes import CodeError
 from rangecdc.rawfile import RawFileError, read_raw
+from rawwriter import write_raw
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def folder_with(cases, tmp_path, cases_text, *raws):
@@ -90,3 +93,84 @@ def test_hold_post_fails_on_truncated(cases, tmp_path):
                 tmp_path / "t.raw")
     (tmp_path / "hold.cases").write_text("a t.raw\n")
     assert hold_post.main(["--folder", str(tmp_path)]) == 1
+
+
+def test_hold_lowest_node_known_answer(cases):
+    low, node = hold_post.lowest_node(read_raw(os.path.join(cases,
+                                                            "hold_drift.raw")))
+    assert low == pytest.approx(-0.15, abs=1e-6)
+    assert node == "v(top)"
+
+
+def deeper_copy(cases, path, dip):
+    """hold_drift.raw with the sense dip moved to dip volts."""
+    waves = read_raw(os.path.join(cases, "hold_drift.raw"))
+    sense = waves["v(sense)"]
+    sense[sense == sense.min()] = dip
+    write_raw(path, waves)
+
+
+@pytest.mark.parametrize("order", [("shallow", "deep"), ("deep", "shallow")])
+def test_hold_post_prints_lowest_in_either_order(cases, tmp_path, capsys, order):
+    shutil.copy(os.path.join(cases, "hold_drift.raw"), tmp_path / "shallow.raw")
+    deeper_copy(cases, tmp_path / "deep.raw", -0.31)
+    (tmp_path / "hold.cases").write_text(
+        "".join(f"{label} {label}.raw\n" for label in order))
+    assert hold_post.main(["--folder", str(tmp_path)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert "min_node_v = -0.3100" in out
+    assert "drift_lsb = 2.000" in out
+
+
+def test_hold_post_fails_without_node_voltages(cases, tmp_path):
+    waves = read_raw(os.path.join(cases, "hold_drift.raw"))
+    del waves["v(top)"], waves["v(sense)"]
+    write_raw(tmp_path / "currents.raw", waves)
+    (tmp_path / "hold.cases").write_text("a currents.raw\n")
+    assert hold_post.main(["--folder", str(tmp_path)]) == 1
+
+
+def subckt_nodes(netlist, name):
+    """Ports and internal nodes of one subcircuit in a netlist."""
+    ports, nodes, inside = [], set(), False
+    lines = []
+    for line in open(netlist):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and words[1] == name:
+            ports, inside = words[2:], True
+        elif inside and words[0].lower() == ".ends":
+            break
+        elif inside and words[0][0].lower() == "x":
+            nodes.update(word for word in words[1:]
+                         if "=" not in word and not word.startswith("sky130"))
+        elif inside and words[0][0].lower() in "cr":
+            nodes.update(words[1:3])
+    return ports, nodes - set(ports)
+
+
+def test_hold_deck_saves_every_sc_interface_node():
+    netlist = os.path.join(ROOT, "build", "netlist", "sc_interface.spice")
+    assert os.path.isfile(netlist), "run make build first"
+    ports, internal = subckt_nodes(netlist, "sc_interface")
+    assert ports and internal
+    deck = open(os.path.join(ROOT, "benches", "hold_case.sp")).read()
+    joined = deck.replace("\n+", " ")
+    instance = next(line.split() for line in joined.splitlines()
+                    if line.startswith("xsc "))
+    mapped = instance[1:1 + len(ports)]
+    assert instance[1 + len(ports)] == "sc_interface"
+    saved = set()
+    for line in joined.splitlines():
+        if line.startswith("save "):
+            saved.update(word[2:-1] for word in line.split()[1:]
+                         if word.startswith("v("))
+    missing = [node for node in mapped if node != "0" and node not in saved]
+    missing += [node for node in internal if f"xsc.{node}" not in saved]
+    assert not missing

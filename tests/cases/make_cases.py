@@ -60,9 +60,13 @@ def hold_deck():
         "vcr b 0 5n",
         "vref c 0 -40n",
         "ra a 0 1", "rb b 0 1", "rc c 0 1",
+        # plate reset: the top plate dips to -0.15 V and sense to -0.12 V
+        "vtop top 0 pwl(0 0 1950u 2.5 1950.1u -0.15 1950.2u 0 2000u 0)",
+        "vsense sense 0 pwl(0 0.4 1950u 0.4 1950.1u -0.12 1950.2u 0 2000u 0)",
         ".control", "set filetype=ascii", "tran 5u 2.0m",
         "let i_vcs = v(a)", "let i_vcr = v(b)", "let i_vref = v(c)",
-        "write hold_drift.raw i_vcs i_vcr i_vref", ".endc", ".end"]) + "\n"
+        "write hold_drift.raw i_vcs i_vcr i_vref v(top) v(sense)", ".endc",
+        ".end"]) + "\n"
 
 
 def run(deck, name):
