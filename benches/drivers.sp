@@ -1,6 +1,6 @@
-switch drivers levels, edges and static current
+switch drivers delay, levels and static power
 * ----------------------------------------------------------------------------
-* drivers.sp  driver levels, edges and static current
+* drivers.sp  driver delay, swing and static power
 * ----------------------------------------------------------------------------
 * Every input rises at 2 us and falls at 6 us, with 10 ns edges through 1 kOhm
 * as from the logic bridges. Switch drives are loaded with 40 fF MIM
@@ -76,107 +76,75 @@ option num_threads=1
 * Gear integration, because trapezoidal ringing in the supply current is
 * far larger than the leakage to be read.
 option method=gear
-save vdd vhv i(vdd) i(vhv) phi0 xdut.s1_pre xdut.s1_pre_b s1 s1_b s56 s56_b s2 s2_b s34 s34_b cmp_rst rst rst_b
-+    trial7 d7 db7 d0 db0
+save v(vdd) v(vhv) i(vdd) i(vhv) v(phi0)
+save v(s1) v(s1_b) v(s56) v(s56_b) v(s2) v(s2_b) v(s34) v(s34_b) v(rst) v(rst_b)
+save v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+save v(db7) v(db6) v(db5) v(db4) v(db3) v(db2) v(db1) v(db0)
 tran 1n 10u 0 20n
 
-let vdd_level = v(vdd)[0]
-let vhv_level = v(vhv)[0]
-let logic_mid = vdd_level / 2
-let switch_mid = vhv_level / 2
+* Vector sums instead of meas, because meas prints every intermediate value
+* as a figure. A crossing that never happens leaves a time of about 1 s.
+let supply = v(vdd)[0]
+let high_voltage = v(vhv)[0]
+let logic_mid = supply / 2
+let switch_mid = high_voltage / 2
+let rising = (time ge 2u) * (time lt 6u)
+let falling = time ge 6u
 
 * ----------------------------------------------------------------------------
-* Levels
+* Delays
 * ----------------------------------------------------------------------------
-* Taken 100 ns before each input edge, with the drive settled.
-let switch_high = vhv_level
-let switch_low = 0
+* From the input crossing vdd/2 to each output crossing its own mid-rail.
+let in_rise = vecmin(time + 1 - rising * (v(phi0) gt logic_mid))
+let in_fall = vecmin(time + 1 - falling * (v(phi0) lt logic_mid))
+let delay = 0
 foreach net s1 s56 s2 s34
-  let on_level = -1
-  let off_level = 99
-  let on_level_b = -1
-  let off_level_b = 99
-  meas tran on_level find v($net) at=5.9u
-  meas tran off_level find v($net) at=1.9u
-  meas tran on_level_b find v({$net}_b) at=1.9u
-  meas tran off_level_b find v({$net}_b) at=5.9u
-  let switch_high = min(switch_high, min(on_level, on_level_b))
-  let switch_low = max(switch_low, max(off_level, off_level_b))
+  let delay = max(delay, vecmin(time + 1 - rising * (v($net) gt switch_mid)) - in_rise)
+  let delay = max(delay, vecmin(time + 1 - falling * (v($net) lt switch_mid)) - in_fall)
+  let delay = max(delay, vecmin(time + 1 - rising * (v({$net}_b) lt switch_mid)) - in_rise)
+  let delay = max(delay, vecmin(time + 1 - falling * (v({$net}_b) gt switch_mid)) - in_fall)
 end
-echo "shifter_high_v = $&switch_high"
-echo "shifter_low_v = $&switch_low"
-
-meas tran rst_on find v(rst) at=5.9u
-meas tran rst_off find v(rst) at=1.9u
-meas tran rstb_on find v(rst_b) at=1.9u
-meas tran rstb_off find v(rst_b) at=5.9u
-meas tran d_on find v(d7) at=5.9u
-meas tran d_off find v(d7) at=1.9u
-meas tran db_on find v(db7) at=1.9u
-meas tran db_off find v(db7) at=5.9u
-let logic_high = min(min(rst_on, rstb_on), min(d_on, db_on))
-let logic_low = max(max(rst_off, rstb_off), max(d_off, db_off))
-echo "buffer_high_v = $&logic_high"
-echo "buffer_low_v = $&logic_low"
+foreach net rst d7 d6 d5 d4 d3 d2 d1 d0
+  let delay = max(delay, vecmin(time + 1 - rising * (v($net) gt logic_mid)) - in_rise)
+  let delay = max(delay, vecmin(time + 1 - falling * (v($net) lt logic_mid)) - in_fall)
+end
+foreach net rst_b db7 db6 db5 db4 db3 db2 db1 db0
+  let delay = max(delay, vecmin(time + 1 - rising * (v($net) lt logic_mid)) - in_rise)
+  let delay = max(delay, vecmin(time + 1 - falling * (v($net) gt logic_mid)) - in_fall)
+end
+let delay_ns = delay * 1e9
+echo "delay_ns = $&delay_ns"
 
 * ----------------------------------------------------------------------------
-* Edges
+* Levels and static power
 * ----------------------------------------------------------------------------
-* Delays from the input crossing vdd/2 to the output crossing its own mid-rail.
-meas tran in_rise when v(phi0)=$&logic_mid rise=1
-meas tran in_fall when v(phi0)=$&logic_mid fall=1
-meas tran s_rise when v(s1)=$&switch_mid rise=1
-meas tran s_fall when v(s1)=$&switch_mid fall=1
-meas tran sb_fall when v(s1_b)=$&switch_mid fall=1
-meas tran sb_rise when v(s1_b)=$&switch_mid rise=1
-let shifter_rise_ns = (s_rise - in_rise) * 1e9
-let shifter_fall_ns = (s_fall - in_fall) * 1e9
-let shifter_b_fall_ns = (sb_fall - in_rise) * 1e9
-let shifter_b_rise_ns = (sb_rise - in_fall) * 1e9
-echo "shifter_rise_ns = $&shifter_rise_ns"
-echo "shifter_fall_ns = $&shifter_fall_ns"
-echo "shifter_b_fall_ns = $&shifter_b_fall_ns"
-echo "shifter_b_rise_ns = $&shifter_b_rise_ns"
-let switch_10 = 0.1 * vhv_level
-let switch_90 = 0.9 * vhv_level
-meas tran s_transition trig v(s1) val=$&switch_10 rise=1 targ v(s1) val=$&switch_90 rise=1
-let shifter_transition_ns = s_transition * 1e9
-echo "shifter_transition_ns = $&shifter_transition_ns"
+* Averaged over the 100 ns before each input edge, with the drive settled.
+* The swing is the worst of any output, as a share of its own supply.
+let low_state = (time ge 1.8u) * (time le 1.9u)
+let high_state = (time ge 5.8u) * (time le 5.9u)
+let low_points = mean(low_state)
+let high_points = mean(high_state)
+let error = 0
+foreach net s1 s56 s2 s34
+  let error = max(error, abs(mean(v($net) * high_state) / high_points - high_voltage) / high_voltage)
+  let error = max(error, abs(mean(v($net) * low_state) / low_points) / high_voltage)
+  let error = max(error, abs(mean(v({$net}_b) * low_state) / low_points - high_voltage) / high_voltage)
+  let error = max(error, abs(mean(v({$net}_b) * high_state) / high_points) / high_voltage)
+end
+foreach net rst d7 d6 d5 d4 d3 d2 d1 d0
+  let error = max(error, abs(mean(v($net) * high_state) / high_points - supply) / supply)
+  let error = max(error, abs(mean(v($net) * low_state) / low_points) / supply)
+end
+foreach net rst_b db7 db6 db5 db4 db3 db2 db1 db0
+  let error = max(error, abs(mean(v($net) * low_state) / low_points - supply) / supply)
+  let error = max(error, abs(mean(v($net) * high_state) / high_points) / supply)
+end
+let swing_pct = (1 - error) * 100
+echo "swing_pct = $&swing_pct"
 
-meas tran rst_rise when v(rst)=$&logic_mid rise=1
-meas tran rst_fall when v(rst)=$&logic_mid fall=1
-meas tran rstb_fall when v(rst_b)=$&logic_mid fall=1
-meas tran rstb_rise when v(rst_b)=$&logic_mid rise=1
-let reset_rise_ns = (rst_rise - in_rise) * 1e9
-let reset_fall_ns = (rst_fall - in_fall) * 1e9
-let reset_skew_ns = max(abs(rst_rise - rstb_fall), abs(rst_fall - rstb_rise)) * 1e9
-echo "reset_rise_ns = $&reset_rise_ns"
-echo "reset_fall_ns = $&reset_fall_ns"
-echo "reset_skew_ns = $&reset_skew_ns"
-
-meas tran d_rise when v(d7)=$&logic_mid rise=1
-meas tran d_fall when v(d7)=$&logic_mid fall=1
-meas tran db_fall when v(db7)=$&logic_mid fall=1
-meas tran db_rise when v(db7)=$&logic_mid rise=1
-let trial_rise_ns = (d_rise - in_rise) * 1e9
-let trial_fall_ns = (d_fall - in_fall) * 1e9
-let trial_skew_ns = max(abs(d_rise - db_fall), abs(d_fall - db_rise)) * 1e9
-echo "trial_rise_ns = $&trial_rise_ns"
-echo "trial_fall_ns = $&trial_fall_ns"
-echo "trial_skew_ns = $&trial_skew_ns"
-
-* ----------------------------------------------------------------------------
-* Static current
-* ----------------------------------------------------------------------------
-* Read from the transient in both input states, because an operating point
-* that fails falls back to a transient and can leave a latch undecided.
-meas tran vdd_low find i(vdd) at=1.9u
-meas tran vdd_high find i(vdd) at=5.9u
-meas tran vhv_low find i(vhv) at=1.9u
-meas tran vhv_high find i(vhv) at=5.9u
-let static_vdd_pa = max(abs(vdd_low), abs(vdd_high)) * 1e12
-let static_vhv_pa = max(abs(vhv_low), abs(vhv_high)) * 1e12
-echo "static_vdd_pa = $&static_vdd_pa"
-echo "static_vhv_pa = $&static_vhv_pa"
+let static_low = abs(mean(i(vdd) * low_state) / low_points) * supply + abs(mean(i(vhv) * low_state) / low_points) * high_voltage
+let static_high = abs(mean(i(vdd) * high_state) / high_points) * supply + abs(mean(i(vhv) * high_state) / high_points) * high_voltage
+let static_pw = max(static_low, static_high) * 1e12
+echo "static_pw = $&static_pw"
 .endc
 .end
