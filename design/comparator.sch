@@ -425,7 +425,7 @@ C {lab_pin.sym} 2100 1070 0 1 {name=l105 sig_type=std_logic lab=out_b}
 C {lab_pin.sym} 2060 1040 0 0 {name=l106 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2100 1010 0 1 {name=l107 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 2100 1040 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {latch inverter} 2140 1080 0 0 0.25 0.25 {}
+T {latch inverter, as the second stage} 2140 1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 1040 0 0 {name=MN3
 model=nfet_01v8
 spiceprefix=X
@@ -441,7 +441,7 @@ C {lab_pin.sym} 2620 1010 0 1 {name=l109 sig_type=std_logic lab=out_b}
 C {lab_pin.sym} 2580 1040 0 0 {name=l110 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2620 1070 0 1 {name=l111 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2620 1040 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {latch inverter} 2660 1080 0 0 0.25 0.25 {}
+T {latch inverter, thin oxide for a mid-rail trip} 2660 1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MN3S
 model=nfet_01v8
 spiceprefix=X
@@ -489,7 +489,7 @@ C {lab_pin.sym} 1060 1330 0 1 {name=l121 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1020 1300 0 0 {name=l122 sig_type=std_logic lab=out_b}
 C {lab_pin.sym} 1060 1270 0 1 {name=l123 sig_type=std_logic lab=pk}
 C {lab_pin.sym} 1060 1300 0 1 {name=l124 sig_type=std_logic lab=vdd}
-T {keeper} 1100 1340 0 0 0.25 0.25 {}
+T {keeper, as the latch inverter} 1100 1340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 1300 0 0 {name=MNK
 model=nfet_01v8
 spiceprefix=X
@@ -505,7 +505,7 @@ C {lab_pin.sym} 1580 1270 0 1 {name=l125 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1540 1300 0 0 {name=l126 sig_type=std_logic lab=out_b}
 C {lab_pin.sym} 1580 1330 0 1 {name=l127 sig_type=std_logic lab=nk}
 C {lab_pin.sym} 1580 1300 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {keeper} 1620 1340 0 0 0.25 0.25 {}
+T {keeper, as the latch inverter} 1620 1340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 1300 0 0 {name=MNKS
 model=nfet_01v8
 spiceprefix=X
@@ -543,7 +543,7 @@ C {lab_pin.sym} 20 1590 0 1 {name=l135 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 1560 0 0 {name=l136 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 20 1530 0 1 {name=l137 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 20 1560 0 1 {name=l138 sig_type=std_logic lab=vdd}
-T {opens the second stage in reset, so the latch holds} 60 1600 0 0 0.25 0.25 {}
+T {minimum switch, opens the second stage in reset so the latch holds} 60 1600 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1560 0 0 {name=MNG
 model=nfet_01v8
 spiceprefix=X
@@ -559,4 +559,4 @@ C {lab_pin.sym} 540 1530 0 1 {name=l139 sig_type=std_logic lab=out}
 C {lab_pin.sym} 500 1560 0 0 {name=l140 sig_type=std_logic lab=rst_b}
 C {lab_pin.sym} 540 1590 0 1 {name=l141 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 540 1560 0 1 {name=l142 sig_type=std_logic lab=vss}
-T {as MPG} 580 1600 0 0 0.25 0.25 {}
+T {minimum switch, as MPG} 580 1600 0 0 0.25 0.25 {}
