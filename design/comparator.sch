@@ -422,7 +422,7 @@ as=0.145
 pd=1.58
 ps=1.58}
 C {lab_pin.sym} 2100 1070 0 1 {name=l105 sig_type=std_logic lab=out_b}
-C {lab_pin.sym} 2060 1040 0 0 {name=l106 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2060 1040 0 0 {name=l106 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 2100 1010 0 1 {name=l107 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 2100 1040 0 1 {name=l108 sig_type=std_logic lab=vdd}
 T {latch inverter, as the second stage} 2140 1080 0 0 0.25 0.25 {}
@@ -438,7 +438,7 @@ as=0.1218
 pd=1.42
 ps=1.42}
 C {lab_pin.sym} 2620 1010 0 1 {name=l109 sig_type=std_logic lab=out_b}
-C {lab_pin.sym} 2580 1040 0 0 {name=l110 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2580 1040 0 0 {name=l110 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 2620 1070 0 1 {name=l111 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 2620 1040 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {latch inverter, thin oxide for a mid-rail trip} 2660 1080 0 0 0.25 0.25 {}
@@ -485,7 +485,7 @@ ad=0.145
 as=0.145
 pd=1.58
 ps=1.58}
-C {lab_pin.sym} 1060 1330 0 1 {name=l121 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1060 1330 0 1 {name=l121 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 1020 1300 0 0 {name=l122 sig_type=std_logic lab=out_b}
 C {lab_pin.sym} 1060 1270 0 1 {name=l123 sig_type=std_logic lab=pk}
 C {lab_pin.sym} 1060 1300 0 1 {name=l124 sig_type=std_logic lab=vdd}
@@ -501,7 +501,7 @@ ad=0.1218
 as=0.1218
 pd=1.42
 ps=1.42}
-C {lab_pin.sym} 1580 1270 0 1 {name=l125 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1580 1270 0 1 {name=l125 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 1540 1300 0 0 {name=l126 sig_type=std_logic lab=out_b}
 C {lab_pin.sym} 1580 1330 0 1 {name=l127 sig_type=std_logic lab=nk}
 C {lab_pin.sym} 1580 1300 0 1 {name=l128 sig_type=std_logic lab=vss}
@@ -539,7 +539,7 @@ ad=0.1218
 as=0.1218
 pd=1.42
 ps=1.42}
-C {lab_pin.sym} 20 1590 0 1 {name=l135 sig_type=std_logic lab=out}
+C {lab_pin.sym} 20 1590 0 1 {name=l135 sig_type=std_logic lab=latch}
 C {lab_pin.sym} -20 1560 0 0 {name=l136 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 20 1530 0 1 {name=l137 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 20 1560 0 1 {name=l138 sig_type=std_logic lab=vdd}
@@ -555,8 +555,87 @@ ad=0.1218
 as=0.1218
 pd=1.42
 ps=1.42}
-C {lab_pin.sym} 540 1530 0 1 {name=l139 sig_type=std_logic lab=out}
+C {lab_pin.sym} 540 1530 0 1 {name=l139 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 500 1560 0 0 {name=l140 sig_type=std_logic lab=rst_b}
 C {lab_pin.sym} 540 1590 0 1 {name=l141 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 540 1560 0 1 {name=l142 sig_type=std_logic lab=vss}
 T {minimum switch, as MPG} 580 1600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1560 0 0 {name=MP4S[1:0]
+model=pfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=1
+L=4
+nf=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58}
+C {lab_pin.sym} 1060 1590 0 1 {name=l143 sig_type=std_logic lab=p4}
+C {lab_pin.sym} 1020 1560 0 0 {name=l144 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1060 1530 0 1 {name=l145 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 1560 0 1 {name=l146 sig_type=std_logic lab=vdd}
+T {10 nA starve, output buffer} 1100 1600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1560 0 0 {name=MP4
+model=pfet_01v8_lvt
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.5
+L=0.5
+nf=1
+ad=0.145
+as=0.145
+pd=1.58
+ps=1.58}
+C {lab_pin.sym} 1580 1590 0 1 {name=l147 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1540 1560 0 0 {name=l148 sig_type=std_logic lab=out_b}
+C {lab_pin.sym} 1580 1530 0 1 {name=l149 sig_type=std_logic lab=p4}
+C {lab_pin.sym} 1580 1560 0 1 {name=l150 sig_type=std_logic lab=vdd}
+T {buffer, keeps the output load off the latch} 1620 1600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1560 0 0 {name=MN4
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.42
+L=1
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42}
+C {lab_pin.sym} 2100 1530 0 1 {name=l151 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2060 1560 0 0 {name=l152 sig_type=std_logic lab=out_b}
+C {lab_pin.sym} 2100 1590 0 1 {name=l153 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 2100 1560 0 1 {name=l154 sig_type=std_logic lab=vss}
+T {buffer, as the latch inverter} 2140 1600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1560 0 0 {name=MN4S[1:0]
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=1
+L=4
+nf=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58}
+C {lab_pin.sym} 2620 1530 0 1 {name=l155 sig_type=std_logic lab=n4}
+C {lab_pin.sym} 2580 1560 0 0 {name=l156 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 2620 1590 0 1 {name=l157 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 1560 0 1 {name=l158 sig_type=std_logic lab=vss}
+T {10 nA limit, output buffer} 2660 1600 0 0 0.25 0.25 {}
+C {capa.sym} 0 1820 0 0 {name=CWLATCH
+value=2f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 0 1790 0 1 {name=l159 sig_type=std_logic lab=latch}
+C {lab_pin.sym} 0 1850 0 1 {name=l160 sig_type=std_logic lab=vss}
+T {wire load estimate} 60 1860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1820 0 0 {name=CS1
+model=cap_mim_m3_1
+W=2.2
+L=2.2
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
+C {lab_pin.sym} 520 1790 0 1 {name=l161 sig_type=std_logic lab=stage1}
+C {lab_pin.sym} 520 1850 0 1 {name=l162 sig_type=std_logic lab=vss}
+T {10 fF, damps the kick of the latch back into the first stage} 580 1860 0 0 0.25 0.25 {}
