@@ -410,8 +410,8 @@ C {lab_pin.sym} 1540 1040 0 0 {name=l102 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1580 1010 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 1040 0 1 {name=l104 sig_type=std_logic lab=vdd}
 T {5 nA starve, latch} 1620 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1040 0 0 {name=MP3
-model=pfet_01v8_lvt
+C {sky130_fd_pr/pfet_01v8.sym} 2080 1040 0 0 {name=MP3
+model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=0.5
@@ -425,7 +425,7 @@ C {lab_pin.sym} 2100 1070 0 1 {name=l105 sig_type=std_logic lab=out_b}
 C {lab_pin.sym} 2060 1040 0 0 {name=l106 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 2100 1010 0 1 {name=l107 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 2100 1040 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {latch inverter, as the second stage} 2140 1080 0 0 0.25 0.25 {}
+T {latch inverter, standard threshold for low leakage when hot} 2140 1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 1040 0 0 {name=MN3
 model=nfet_01v8
 spiceprefix=X
@@ -474,8 +474,8 @@ C {lab_pin.sym} 500 1300 0 0 {name=l118 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 540 1270 0 1 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 1300 0 1 {name=l120 sig_type=std_logic lab=vdd}
 T {keeper 5 nA, a quarter of the second stage sink} 580 1340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1300 0 0 {name=MPK
-model=pfet_01v8_lvt
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1300 0 0 {name=MPK
+model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=0.5
@@ -533,7 +533,7 @@ model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=0.42
-L=0.15
+L=0.5
 nf=1
 ad=0.1218
 as=0.1218
@@ -543,13 +543,13 @@ C {lab_pin.sym} 20 1590 0 1 {name=l135 sig_type=std_logic lab=latch}
 C {lab_pin.sym} -20 1560 0 0 {name=l136 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 20 1530 0 1 {name=l137 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 20 1560 0 1 {name=l138 sig_type=std_logic lab=vdd}
-T {minimum switch, opens the second stage in reset so the latch holds} 60 1600 0 0 0.25 0.25 {}
+T {L 0.5 for low leakage, opens the second stage in reset so the latch holds} 60 1600 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1560 0 0 {name=MNG
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=0.42
-L=0.15
+L=0.5
 nf=1
 ad=0.1218
 as=0.1218
@@ -559,7 +559,7 @@ C {lab_pin.sym} 540 1530 0 1 {name=l139 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 500 1560 0 0 {name=l140 sig_type=std_logic lab=rst_b}
 C {lab_pin.sym} 540 1590 0 1 {name=l141 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 540 1560 0 1 {name=l142 sig_type=std_logic lab=vss}
-T {minimum switch, as MPG} 580 1600 0 0 0.25 0.25 {}
+T {as MPG} 580 1600 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1560 0 0 {name=MP4S[1:0]
 model=pfet_01v8
 spiceprefix=X
@@ -576,8 +576,8 @@ C {lab_pin.sym} 1020 1560 0 0 {name=l144 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1060 1530 0 1 {name=l145 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 1560 0 1 {name=l146 sig_type=std_logic lab=vdd}
 T {10 nA starve, output buffer} 1100 1600 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1560 0 0 {name=MP4
-model=pfet_01v8_lvt
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1560 0 0 {name=MP4
+model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=0.5
@@ -591,7 +591,7 @@ C {lab_pin.sym} 1580 1590 0 1 {name=l147 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1540 1560 0 0 {name=l148 sig_type=std_logic lab=out_b}
 C {lab_pin.sym} 1580 1530 0 1 {name=l149 sig_type=std_logic lab=p4}
 C {lab_pin.sym} 1580 1560 0 1 {name=l150 sig_type=std_logic lab=vdd}
-T {buffer, keeps the output load off the latch} 1620 1600 0 0 0.25 0.25 {}
+T {buffer, keeps the output load off the latch, standard threshold} 1620 1600 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 1560 0 0 {name=MN4
 model=nfet_01v8
 spiceprefix=X
