@@ -5,7 +5,8 @@ switch drivers delay, levels and static power
 * Every input rises at 2 us and falls at 6 us, with 10 ns edges through 1 kOhm
 * as from the logic bridges. Switch drives are loaded with 40 fF MIM
 * capacitors, the reset pair with a copy of the comparator reset switch and
-* the trial bits with one steering transistor each.
+* the trial bits with one steering transistor each. s2 swings to vdd only,
+* because the top-reset NMOS is kept weak by its gate level.
 
 .param edge = 10n
 
@@ -99,12 +100,14 @@ let in_rise = vecmin(time + 1 - rising * (v(phi0) gt logic_mid))
 let in_fall = vecmin(time + 1 - falling * (v(phi0) lt logic_mid))
 let delay = 0
 foreach net s1 s56 s2 s34
-  let delay = max(delay, vecmin(time + 1 - rising * (v($net) gt switch_mid)) - in_rise)
-  let delay = max(delay, vecmin(time + 1 - falling * (v($net) lt switch_mid)) - in_fall)
   let delay = max(delay, vecmin(time + 1 - rising * (v({$net}_b) lt switch_mid)) - in_rise)
   let delay = max(delay, vecmin(time + 1 - falling * (v({$net}_b) gt switch_mid)) - in_fall)
 end
-foreach net rst d7 d6 d5 d4 d3 d2 d1 d0
+foreach net s1 s56 s34
+  let delay = max(delay, vecmin(time + 1 - rising * (v($net) gt switch_mid)) - in_rise)
+  let delay = max(delay, vecmin(time + 1 - falling * (v($net) lt switch_mid)) - in_fall)
+end
+foreach net s2 rst d7 d6 d5 d4 d3 d2 d1 d0
   let delay = max(delay, vecmin(time + 1 - rising * (v($net) gt logic_mid)) - in_rise)
   let delay = max(delay, vecmin(time + 1 - falling * (v($net) lt logic_mid)) - in_fall)
 end
@@ -126,12 +129,14 @@ let low_points = mean(low_state)
 let high_points = mean(high_state)
 let error = 0
 foreach net s1 s56 s2 s34
-  let error = max(error, abs(mean(v($net) * high_state) / high_points - high_voltage) / high_voltage)
-  let error = max(error, abs(mean(v($net) * low_state) / low_points) / high_voltage)
   let error = max(error, abs(mean(v({$net}_b) * low_state) / low_points - high_voltage) / high_voltage)
   let error = max(error, abs(mean(v({$net}_b) * high_state) / high_points) / high_voltage)
 end
-foreach net rst d7 d6 d5 d4 d3 d2 d1 d0
+foreach net s1 s56 s34
+  let error = max(error, abs(mean(v($net) * high_state) / high_points - high_voltage) / high_voltage)
+  let error = max(error, abs(mean(v($net) * low_state) / low_points) / high_voltage)
+end
+foreach net s2 rst d7 d6 d5 d4 d3 d2 d1 d0
   let error = max(error, abs(mean(v($net) * high_state) / high_points - supply) / supply)
   let error = max(error, abs(mean(v($net) * low_state) / low_points) / supply)
 end

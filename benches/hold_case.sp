@@ -51,7 +51,6 @@ save v(xsc.cas_base) v(xsc.cr_bottom) v(xsc.cr_hold) v(xsc.diode1_drain)
 save v(xsc.diode2_drain) v(xsc.m1b_drain) v(xsc.m1c_drain) v(xsc.m2b_drain)
 save v(xsc.m2c_drain) v(xsc.sense_hold) v(xsc.warm_drain) v(xsc.warm_mid)
 save v(xsc.pre_s) v(xsc.pre_r)
-save v(xsc.s2_stack_n1) v(xsc.s2_stack_n2) v(xsc.s2_stack_p1) v(xsc.s2_stack_p2)
 tran 0.5u 2.0m
 write case.raw
 echo "done" > case.txt

@@ -62,7 +62,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=0.42
-L=20
+L=10
 nf=1
 ad=0.1218
 as=0.1218
@@ -70,9 +70,9 @@ pd=1.42
 ps=1.42}
 C {lab_pin.sym} 1060 -30 0 1 {name=l9 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1060 30 0 1 {name=l11 sig_type=std_logic lab=s2_stack_n1}
+C {lab_pin.sym} 1060 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {top reset, first of three L 20 devices in series} 1100 40 0 0 0.25 0.25 {}
+T {top reset, gate at vdd level and L 10 limit the discharge to a few uA} 1100 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 0 0 0 {name=S2_p
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -86,9 +86,9 @@ pd=1.42
 ps=1.42}
 C {lab_pin.sym} 1580 30 0 1 {name=l13 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1540 0 0 0 {name=l14 sig_type=std_logic lab=s2_b}
-C {lab_pin.sym} 1580 -30 0 1 {name=l15 sig_type=std_logic lab=s2_stack_p1}
+C {lab_pin.sym} 1580 -30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 0 0 1 {name=l16 sig_type=std_logic lab=vhv}
-T {PMOS half, first of three as the NMOS} 1620 40 0 0 0.25 0.25 {}
+T {PMOS half, L 20 keeps it weaker than the NMOS} 1620 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2080 0 0 0 {name=S3_n
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -656,67 +656,3 @@ format="@name @pinlist @value"}
 C {lab_pin.sym} 1560 2310 0 1 {name=l161 sig_type=std_logic lab=pre_r}
 C {lab_pin.sym} 1560 2370 0 1 {name=l162 sig_type=std_logic lab=vss}
 T {wire load estimate} 1620 2380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2890 0 0 {name=S2_n2
-model=nfet_g5v0d10v5
-spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=0.42
-L=20
-nf=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42}
-C {lab_pin.sym} 20 2860 0 1 {name=l163 sig_type=std_logic lab=s2_stack_n1}
-C {lab_pin.sym} -20 2890 0 0 {name=l164 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 20 2920 0 1 {name=l165 sig_type=std_logic lab=s2_stack_n2}
-C {lab_pin.sym} 20 2890 0 1 {name=l166 sig_type=std_logic lab=vss}
-T {second of the top-reset stack} 60 2930 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 2890 0 0 {name=S2_n3
-model=nfet_g5v0d10v5
-spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=0.42
-L=20
-nf=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42}
-C {lab_pin.sym} 540 2860 0 1 {name=l167 sig_type=std_logic lab=s2_stack_n2}
-C {lab_pin.sym} 500 2890 0 0 {name=l168 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 540 2920 0 1 {name=l169 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 2890 0 1 {name=l170 sig_type=std_logic lab=vss}
-T {third, the stack slows the plate reset so the bottom plates stay above -0.2 V} 580 2930 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 2890 0 0 {name=S2_p2
-model=pfet_g5v0d10v5
-spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=0.42
-L=20
-nf=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42}
-C {lab_pin.sym} 1060 2920 0 1 {name=l171 sig_type=std_logic lab=s2_stack_p2}
-C {lab_pin.sym} 1020 2890 0 0 {name=l172 sig_type=std_logic lab=s2_b}
-C {lab_pin.sym} 1060 2860 0 1 {name=l173 sig_type=std_logic lab=s2_stack_p1}
-C {lab_pin.sym} 1060 2890 0 1 {name=l174 sig_type=std_logic lab=vhv}
-T {second of the PMOS half} 1100 2930 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 2890 0 0 {name=S2_p3
-model=pfet_g5v0d10v5
-spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=0.42
-L=20
-nf=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42}
-C {lab_pin.sym} 1580 2920 0 1 {name=l175 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1540 2890 0 0 {name=l176 sig_type=std_logic lab=s2_b}
-C {lab_pin.sym} 1580 2860 0 1 {name=l177 sig_type=std_logic lab=s2_stack_p2}
-C {lab_pin.sym} 1580 2890 0 1 {name=l178 sig_type=std_logic lab=vhv}
-T {third of the PMOS half} 1620 2930 0 0 0.25 0.25 {}
