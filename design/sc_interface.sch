@@ -62,7 +62,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=0.42
-L=10
+L=14
 nf=1
 ad=0.1218
 as=0.1218
@@ -72,7 +72,7 @@ C {lab_pin.sym} 1060 -30 0 1 {name=l9 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1060 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {top reset, gate at vdd level and L 10 limit the discharge to a few uA} 1100 40 0 0 0.25 0.25 {}
+T {top reset, vdd-level gate and L 14 keep the discharge to a few uA} 1100 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 0 0 0 {name=S2_p
 model=pfet_g5v0d10v5
 spiceprefix=X
