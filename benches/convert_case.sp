@@ -19,7 +19,7 @@ set filetype=binary
 save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
 save v(xbench.trial7) v(xbench.trial6) v(xbench.trial5) v(xbench.trial4)
 save v(xbench.trial3) v(xbench.trial2) v(xbench.trial1) v(xbench.trial0)
-save v(xbench.cmp_rst)
+save v(xbench.cmp_rst) v(xbench.comp) v(xbench.xfix.clk)
 save @m.xbench.xcore.xsteer.xmc7.msky130_fd_pr__nfet_01v8[id]
 save @m.xbench.xcore.xsteer.xmc6.msky130_fd_pr__nfet_01v8[id]
 save @m.xbench.xcore.xsteer.xmc5.msky130_fd_pr__nfet_01v8[id]

@@ -14,6 +14,7 @@ import sys
 
 import numpy as np
 
+from rangecdc import comp_levels
 from rangecdc.codes import CodeError, decode, error_lsb, ideal_code, worst
 from rangecdc.rawfile import RawFileError, read_raw
 
@@ -155,6 +156,7 @@ def measure(folder, cases_file, vdd, settle=False):
     settles = []
     peaks = []
     codes_by_label = {}
+    undecided = []
     for label, cs, cr, raw in read_cases(os.path.join(folder, cases_file)):
         if settle:
             waves = read_raw(os.path.join(folder, raw))
@@ -164,6 +166,8 @@ def measure(folder, cases_file, vdd, settle=False):
             peaks.append(peak)
             lines.append(f"dac_settle_lsb_{label} = {case_worst:.3f}")
         codes = case_codes(folder, raw, vdd)
+        undecided.append(comp_levels.record_undecided(
+            os.path.join(folder, raw), vdd, CONVERSIONS))
         if len(codes) < CONVERSIONS:
             raise CodeError(f"{label}: {len(codes)} conversions, "
                             f"expected {CONVERSIONS}")
@@ -181,6 +185,8 @@ def measure(folder, cases_file, vdd, settle=False):
     if settle:
         lines.append(f"dac_settle_peak_lsb = {worst(peaks)[0]:.3f}")
         lines.append(f"dac_settle_lsb = {worst(settles)[0]:.3f}")
+    if None not in undecided:
+        lines.append(f"comp_undecided = {sum(undecided)}")
     return lines, codes_by_label
 
 
