@@ -656,3 +656,35 @@ format="@name @pinlist @value"}
 C {lab_pin.sym} 1560 2310 0 1 {name=l161 sig_type=std_logic lab=pre_r}
 C {lab_pin.sym} 1560 2370 0 1 {name=l162 sig_type=std_logic lab=vss}
 T {wire load estimate} 1620 2380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2080 2340 0 0 {name=SW_warm_dummy
+model=nfet_g5v0d10v5
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.5
+L=1
+nf=1
+ad=0.145
+as=0.145
+pd=1.58
+ps=1.58}
+C {lab_pin.sym} 2100 2310 0 1 {name=l163 sig_type=std_logic lab=warm_mid}
+C {lab_pin.sym} 2060 2340 0 0 {name=l164 sig_type=std_logic lab=s34_b}
+C {lab_pin.sym} 2100 2370 0 1 {name=l165 sig_type=std_logic lab=warm_mid}
+C {lab_pin.sym} 2100 2340 0 1 {name=l166 sig_type=std_logic lab=vss}
+T {half-size dummy of SW_warm_reset, keeps warm_mid above -0.2 V when S3 and S4 open} 2140 2380 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 2340 0 0 {name=SW_warm_dummy_track
+model=nfet_g5v0d10v5
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.5
+L=1
+nf=1
+ad=0.145
+as=0.145
+pd=1.58
+ps=1.58}
+C {lab_pin.sym} 2620 2310 0 1 {name=l167 sig_type=std_logic lab=warm_mid}
+C {lab_pin.sym} 2580 2340 0 0 {name=l168 sig_type=std_logic lab=s56_b}
+C {lab_pin.sym} 2620 2370 0 1 {name=l169 sig_type=std_logic lab=warm_mid}
+C {lab_pin.sym} 2620 2340 0 1 {name=l170 sig_type=std_logic lab=vss}
+T {half-size dummy of SW_warm_track, both switches open together at the charge start} 2660 2380 0 0 0.25 0.25 {}

@@ -19,6 +19,9 @@ from rangecdc.rawfile import RawFileError, read_raw
 HOLD_START = 1105e-6
 LAST_DECISION = 1900e-6
 LSB_PER_HALF_SUM = 256
+# Node voltages are judged from the first conversion on. The power-up from
+# the operating point, with the top plate near vhv, is not a plate reset.
+JUDGED_FROM = 1000e-6
 
 
 def held_current(time, vcs, vcr, at):
@@ -45,10 +48,17 @@ def drift(waves, start=HOLD_START, end=LAST_DECISION):
     return (last - first) / lsb, first / lsb, lsb
 
 
-def lowest_node(waves):
-    """Lowest voltage of any node in the record, and the node's name."""
-    nodes = {name: values for name, values in waves.items()
-             if name.startswith("v(")}
+def lowest_node(waves, start=JUDGED_FROM):
+    """Lowest voltage of any node from start on, and the node's name."""
+    try:
+        time = np.asarray(waves["time"], dtype=float)
+    except KeyError as error:
+        raise CodeError(f"missing vector {error}") from error
+    judged = time >= start
+    if not np.any(judged):
+        raise CodeError(f"the record ends before {start:g} s")
+    nodes = {name: np.asarray(values, dtype=float)[judged]
+             for name, values in waves.items() if name.startswith("v(")}
     if not nodes:
         raise CodeError("no node voltages in the record")
     name = min(nodes, key=lambda node: float(np.min(nodes[node])))

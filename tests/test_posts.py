@@ -4,6 +4,8 @@
 import os
 import shutil
 
+import numpy as np
+
 import pytest
 
 from rangecdc import convert_post, hold_post
@@ -129,6 +131,24 @@ def test_hold_lowest_node_known_answer(cases):
                                                             "hold_drift.raw")))
     assert low == pytest.approx(-0.15, abs=1e-6)
     assert node == "v(top)"
+
+
+def test_hold_lowest_node_skips_power_up(cases):
+    waves = read_raw(os.path.join(cases, "hold_drift.raw"))
+    early = np.nonzero(waves["time"] < 500e-6)[0][-1]
+    waves["v(sense)"][early] = -0.5
+    low, node = hold_post.lowest_node(waves)
+    assert low == pytest.approx(-0.15, abs=1e-6)
+    assert node == "v(top)"
+    low, node = hold_post.lowest_node(waves, start=0)
+    assert low == pytest.approx(-0.5)
+    assert node == "v(sense)"
+
+
+def test_hold_lowest_node_fails_on_short_record(cases):
+    waves = read_raw(os.path.join(cases, "hold_drift.raw"))
+    with pytest.raises(CodeError):
+        hold_post.lowest_node(waves, start=3e-3)
 
 
 def deeper_copy(cases, path, dip):

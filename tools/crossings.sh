@@ -21,9 +21,14 @@ for bench in "$@"; do
     for crossing in "${crossings[@]}"; do
         corner=${crossing%% *}
         options=${crossing#"$corner"}
+        output=$(signoff sim "$config" "$bench" --corner "$corner" $options --samples 0 2>&1 || true)
+        # a deck on the 1.8 V domain alone takes no vhv
+        if grep -q 'never uses {vhv}' <<< "$output"; then
+            options=${options/ --at vhv=?.?/}
+            output=$(signoff sim "$config" "$bench" --corner "$corner" $options --samples 0 2>&1 || true)
+        fi
         echo "## signoff sim $config $bench --corner $corner$options --samples 0"
-        signoff sim "$config" "$bench" --corner "$corner" $options --samples 0 2>&1 \
-            | grep -v '^Not a sign-off' || true
+        grep -v '^Not a sign-off' <<< "$output" || true
     done
 
     # Passives against transistors: the typical deck again with the
