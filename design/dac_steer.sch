@@ -94,13 +94,13 @@ C {lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {holds bref at the bit lines' level} 1100 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 0 0 0 {name=CC
 model=cap_mim_m3_1
-W=27
-L=27
+W=31
+L=31
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {lab_pin.sym} 1560 -30 0 1 {name=l13 sig_type=std_logic lab=helper}
 C {lab_pin.sym} 1560 30 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {dominant pole of the loop} 1620 40 0 0 0.25 0.25 {}
+T {dominant pole, 1.9 pF keeps 45 deg at ff and 0 C} 1620 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 0 0 0 {name=MF
 model=nfet_01v8
 spiceprefix=X

@@ -244,3 +244,111 @@ saves.
 
 KLayout's save_image_with_options with the kit's layer properties wrote a
 blank PNG. The picture script uses save_image.
+
+1.28 Track start disturbed the DAC reference
+--------------------------------------------
+
+S5 and S6 joined the hold nodes to diode nodes just released from 0 V, the
+reference copies collapsed and the unit gate line dipped by 13 mV. The logic
+now closes S5 and S6 only at the falling clock edge of the charge cycle, and
+the gate of the PMOS return's copy is held on 4 pF from the plate reset until
+S1 opens.
+
+1.29 The reference loop followed the tracked current
+----------------------------------------------------
+
+The tracked and held copy currents differ by 2 to 3 % through the injection
+at the hold edge. The difference is common to both sides, but the DAC loop
+followed the tracked value during the charge and had to recover after it.
+This is why the reference is held through the charge cycle.
+
+1.30 The first hold network injected on the held node
+-----------------------------------------------------
+
+A switch that touched ref_held during the track moved it by 1.1 to 1.4 mV.
+The network was reordered so that only two compensated switch events, each
+with half-size dummies, touch the held node.
+
+1.31 Dump at vdd kicked the gate line at every trial change
+-----------------------------------------------------------
+
+Each bit tail stepped by 1.15 V between dump and x. dump now follows a
+thick-oxide replica of the comparator input, about 60 mV below x's reset
+level.
+
+1.32 x's swing moved the bit-cascode bias
+-----------------------------------------
+
+The cascode bias node moved by 2.5 mV with 2 pF on it. It now has 6 pF, and
+x is clamped from below by a replica-biased NMOS and from above at about
+1.25 V.
+
+1.33 Short reset left the gate line at 0 V
+------------------------------------------
+
+After a reset of two clock cycles the gate line still needed about 480 us on
+the 28 nA warm-up. The warm-up branch is doubled to about 56 nA, and the
+logic runs five warm-up cycles after rst_n rises, because the loop follows the
+held currents only while S1 to S6 are all open.
+
+1.34 ngspice keeps the last .param
+----------------------------------
+
+A case parameter written before the deck's own default was overridden by it.
+The case runner writes the case parameters last.
+
+1.35 numpy 2 has no trapz
+-------------------------
+
+The settling measurement used numpy.trapz, which numpy 2 removed. It uses
+numpy.trapezoid.
+
+1.36 Comparator latch crawled through reset
+-------------------------------------------
+
+With the second stage still driving in reset, comp moved between rails for up
+to 43 us at 20 pF, because the second stage sits at its trip point. The
+second stage is now opened in reset by switches on rst and rst_b.
+
+1.37 Latch output mid-rail near threshold
+-----------------------------------------
+
+With 15 fF on the latch node, inputs within about 3 pA of threshold ramped
+slowly through the sampling edge. A buffer keeps the load off the latch, and
+10 fF on the first stage damps the latch's kick back into it. The window
+shrank to about 0.3 pA.
+
+1.38 Comparator latch leaked at the fast corner
+-----------------------------------------------
+
+An LVT PMOS and an L 0.15 um reset switch leaked enough at ff and 70 C that
+comp sat at 0.36 to 0.7 V in reset. They are standard-threshold devices at
+L 0.5 um.
+
+1.39 Stacked plate-reset devices floated
+----------------------------------------
+
+S2 built from three L 20 um devices in series left the inner nodes floating,
+at -22 V at power-up and -0.75 V after each S2 edge. S2 is now one NMOS of
+L 14 um with its gate driven at vdd level and one PMOS of L 20 um. The kit
+has no model for nfet_g5v0d10v5 or pfet_g5v0d10v5 at L 40 um ("could not
+find a valid modelname").
+
+1.40 Warm-up node kicked negative
+---------------------------------
+
+warm_mid, between the two series switches of the reference warm-up branch,
+floats once both open at the start of the charge cycle, and their gates kick
+it to -0.35 V (slow). Half-size dummies on s34_b and s56_b brought it to
+-0.28 V at fast, still below the -0.2 V row. The plate reset itself stays
+above -0.18 V. Open.
+
+1.41 DAC loop phase margin 44 degrees at ff and 0 C
+----------------------------------------------------
+
+The crossing runs gave the reference loop 44.2 degrees of phase margin at ff,
+1.98 V and 0 C, where the units' gm is highest and unity gain moved to
+8.4 kHz, close to the right-half-plane zero of the units' gate-drain
+capacitance. The compensation capacitor on the helper node went from 1.46 to
+1.92 pF (W and L 31 um). The margin is now 54.5 degrees there, and the
+convert bench at typical is unchanged (0.671 LSB).

@@ -93,3 +93,94 @@ the fix taken and the run that covers it.
        a sign that is wrong at the next rising edge.
      - comparator bench at every corner: resolve_us counts from the rising
        clock edge, and a wrong decision at the next edge gives no value.
+   * - R3
+     - When S5 and S6 close, the held nodes share charge with diode nodes
+       just released from 0 V, the reference copies collapse and the unit
+       gate line dips by 13 mV. It is still 0.6 to 0.9 mV off in the MSB's
+       integrate window, about 2 LSB of trial 128.
+     - critical
+     - S5 and S6 close at the falling clock edge of the charge cycle, the
+       gate of the PMOS return's copy is held on 4 pF from the plate reset
+       until S1 opens, and the bottom plates are clamped near their diode
+       level in reset instead of at 0 V.
+     - convert bench, dac_settle_lsb at every corner (row dac_settle):
+       unmet at 1.87, 2.10 and 2.24 LSB, listed as pending; dacbias bench
+       with the real sc_interface copies on ref and x loaded by the
+       inversion mirror and the comparator.
+   * - R4
+     - x swings from 0.17 to 1.75 V while integrating, the bit cascodes
+       leave saturation and the gate line moves by up to 5.4 mV when reset
+       returns x, so Cs = 1.70 pF reads 63 against 66.4.
+     - critical
+     - Clamps hold x between a replica-biased lower level and about 1.25 V,
+       the bit-cascode bias is about 0.1 V lower, dump follows x's reset
+       level, and the cascode bias node has 6 pF.
+     - carries bench, Cs placed 0.3 LSB either side of the rounding points
+       of codes 64, 128, 160 and 192 with the corner's Cr (row carries, at
+       every corner).
+   * - R5
+     - The reference copies M1c and M2c (25 um2 each) give a standard
+       deviation of about 3.6 % for c - d, and the transfer bends by
+       32 (c - d) LSB.
+     - major
+     - The diodes, half copies and reference copies are 40, 20 and 20 units
+       of 25 um2, which gives 0.8 % for c - d. The Cr branch at 20 pF still
+       settles because the standing bias is 24 nA and the bottom plates are
+       clamped near their diode level in reset. The diodes' cascodes are
+       eight units, which removed a systematic 2 % copy gain error at the
+       fast corner.
+     - mirrors bench, 20 draws at slow and fast (row copy_bend, 0.45 and
+       0.40 LSB worst); frontend bench for the Cr branch's settling at
+       20 pF (row frontend_split).
+   * - R6
+     - comp is 0.51 and 0.44 V at the sampling edge of bit 1 and 0.65 V in
+       reset, so the logic's input gate, not the comparator, decides.
+     - major
+     - A starved latch stage, opened in reset and buffered off its node,
+       brings comp to a rail at every sampling edge and in reset.
+     - convert bench, comp_undecided at every corner (row comp_levels);
+       comparator bench (row comparator_resolve).
+   * - R7
+     - A truncating SAR, the comparator's rest bias, the front end's held
+       error and the PMOS return's gain leave the codes 1 to 3 LSB low.
+     - major
+     - The array's half-LSB unit is split by two cascodes, and half of it
+       enters the inversion mirror's input, so +0.5 LSB reaches x and the
+       SAR rounds. The fast-corner copy gain error of R5 was removed at its
+       cause.
+     - convert and carries benches at every corner. The PMOS return's
+       gain is judged by the dac bench (row dac_fullscale), unmet at fast
+       and listed as pending.
+   * - R8
+     - The plate reset drives sense and cr_bottom to -0.55 V for about
+       15 ns at 1.5 pF.
+     - minor
+     - S2 is a weak device (NMOS L 14 um with its gate at vdd level, PMOS
+       L 20 um), and S3 and S4 clamp to followers that can source the
+       discharge current.
+     - hold bench, min_node_v from the first conversion on (row
+       plate_reset_undershoot). The plate reset stays above -0.18 V, but
+       the floating node between the two warm-up switches reaches
+       -0.28 V, so the row is listed as pending.
+   * - R9
+     - The first conversion is valid only after 950 us of reset.
+     - minor
+     - The warm-up current is about 56 nA and the logic runs five warm-up
+       cycles after rst_n rises.
+     - convert bench, a case with rst_n low for 200 us judged with the
+       others.
+   * - R10
+     - Five block benches print figures that no row judges, so the
+       sign-off never runs them.
+     - minor
+     - Each has its rows: iref_compliance, frontend_split,
+       dac_fullscale, comparator_mismatch and comparator_injection,
+       driver_delay, driver_swing and driver_static_power.
+     - the whole sign-off run.
+   * - R11
+     - The leaf schematics were written by a Python program that a clone
+       reruns, so the committed .sch files were not the sources.
+     - minor
+     - The writer is gone. Each .sch is the source, and rows of identical
+       units are instance vectors with a mismatch draw for each unit.
+     - netlists compared device by device before and after the change.
