@@ -352,3 +352,12 @@ The crossing runs gave the reference loop 44.2 degrees of phase margin at ff,
 capacitance. The compensation capacitor on the helper node went from 1.46 to
 1.92 pF (W and L 31 um). The margin is now 54.5 degrees there, and the
 convert bench at typical is unchanged (0.671 LSB).
+
+1.42 DAC full-scale error 1.3 LSB at the fast corner
+-----------------------------------------------------
+
+The dac bench gives the full scale 1.29 LSB above 255 units at fast, because
+the PMOS return's copy MPC runs about 0.7 V further from its source than its
+eight diodes. Longer return devices (W 8 um, L 16 um, the same W/L) made it
+15.6 LSB and were dropped. A cascode that holds MPC's drain at the diodes'
+level is the next step. Open.

@@ -21,35 +21,44 @@ The blocks are listed below. Each is an xschem schematic in design/, which is it
 | Block | Domain | Function |
 |---|---|---|
 | iref_source | 5 V | wide-swing cascode PMOS mirror on g5v0d10v5 devices, 1:1 reference output and bias copies |
-| sc_interface | 5 V, 1.8 V | transmission-gate plate switches, Cr, cascoded diodes, S5 and S6 with dummies, hold capacitors, half copies |
+| sc_interface | 5 V, 1.8 V | transmission-gate plate switches, Cr, cascoded diodes of 40 units, S5 and S6 with dummies, hold capacitors, half copies, bottom-plate clamps |
 | inversion_mirror | 1.8 V | self-biased cascode PMOS mirror that turns the Cs half copy into a current into x |
-| dac_steer | 1.8 V | PMOS return of the reference copies, beta-helper loop on the unit gate line, bit cascodes and steering pairs |
-| dac_array | 1.8 V | 255 binary-weighted nfet_01v8 units, 32 reference units, one spare and 72 ring dummies |
-| comparator | 1.8 V | current-starved two-inverter integrating comparator with a reset switch across the first inverter |
+| dac_steer | 1.8 V | PMOS return of the reference copies with its held gate, beta-helper loop on the unit gate line, bit cascodes and steering pairs, the half-LSB split, clamps on x |
+| dac_array | 1.8 V | 255 binary-weighted nfet_01v8 units, 32 reference units, one half-LSB unit and 72 ring dummies, drawn in common-centroid order by layout/dac_array.tcl |
+| comparator | 1.8 V | current-starved two-inverter integrating comparator with a reset switch across the first inverter, and a starved latch with an output buffer |
 | drivers | 1.8 V, 5 V | level shifters for the switch phases and buffers for the DAC bits and the comparator reset |
 
-design/cdc_core.spice wires the blocks by hand, and logic/sar_logic.sv sequences the conversion.
+design/cdc_core.spice wires the blocks by hand, and logic/sar_logic.sv sequences the conversion. The drawn DAC array (71524 um2, doc/dac_array_layout.png) is clean in Magic DRC and in the sign-off's DRC and LVS, and every converter bench simulates its extracted netlist.
 
 ## 2 Results
 
-The figures below come from the transistor schematics with estimated wire loads, simulated in ngspice 45 by the whole `signoff run signoff/rangecdc.toml` that `make check` runs (its table is build/signoff/rangecdc/spec/table.md). No block is drawn yet, so no figure comes from an extracted layout, and the rows that the specification judges on the model are not built yet. The corners are tt (1.8 V, 5.0 V, 27 C), slow (ss, 1.62 V, 4.5 V, 0 C) and fast (ff, 1.98 V, 5.5 V, 70 C).
+The figures below come from one whole `signoff run` of signoff/rangecdc.toml and signoff/dac_array.toml, as `make check` runs them, at commit 37fb4ab, in ngspice 45. Every block is a transistor schematic with estimated wire loads except the DAC unit array, which is the netlist extracted from its drawn layout (parasitic capacitance only). The rows that the specification judges on the model are not built yet. The corners are tt (1.8 V, 5.0 V, 27 C), slow (ss, 1.62 V, 4.5 V, 0 C, res and cap high) and fast (ff, 1.98 V, 5.5 V, 70 C, res and cap low). Rows marked project are the project's own.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Conversion error, worst of 1.5, 5 and 20 pF, two conversions each (LSB) | 4 | 2.21 | 3.00 | 1.37 | convert |
-| Codes at 1.5, 5 and 20 pF, first and second conversion | | 49 49, 169 169, 231 231 | 35 35, 159 159, 229 228 | 65 65, 178 178, 233 233 | convert |
-| Equation (5) with the corner's Cr at 1.5, 5 and 20 pF | | 51.2, 170.7, 231.6 | 36.6, 162.0, 228.8 | 66.4, 179.2, 234.4 | convert |
-| Drift of the held difference, worst of 1.5 and 20 pF (LSB) | 2 | 0.10 | 0.10 | 0.75 | hold |
-| Comparator resolve time at +0.5 LSB, from the start of the bit cycle (us) | 100 | 60.2 | 56.3 | 62.1 | comparator |
-| Phase margin of the DAC reference loop (deg) | at least 45 | 51.1 | 53.3 | 49.8 | dacbias |
-| Total power at Cs = 20 pF, both supplies and the reference branch (uW) | 2.0 | 1.21 | | | power |
+| Conversion error, worst of 1.5, 5 and 20 pF and a short-reset case at 5 pF, two conversions each (LSB) | 4 | 0.67 | 0.75 | 1.36 | convert |
+| Codes at 1.5, 5 and 20 pF and after a 200 us reset at 5 pF, first and second conversion |  | 51 51, 170 170, 231 231, 170 170 | 36 36, 162 162, 228 228, 162 162 | 66 66, 178 178, 233 233, 178 178 | convert |
+| Equation (5) with the corner's Cr at 1.5, 5 and 20 pF |  | 51.2, 170.7, 231.6 | 36.6, 162.0, 228.7 | 66.4, 179.2, 234.4 | convert |
+| Conversion error either side of the carries into 64, 128, 160 and 192 (LSB, project) | 4 | 1.20 | 0.80 | 1.20 | carries |
+| Sampling edges with comp between 10 and 90 % of vdd (project) | 0 | 0 | 0 | 0 | convert |
+| Trial-current error in the integrate windows against the settled DAC (LSB, project, unmet) | 0.25 | 1.67 | 1.94 | 2.02 | convert |
+| Drift of the held difference, worst of 1.5 and 20 pF (LSB) | 2 | 0.022 | 0.023 | 0.295 | hold |
+| Lowest sc_interface node from the first conversion on (V, project, unmet) | at least -0.2 | -0.271 | -0.265 | -0.276 | hold |
+| Comparator resolve time at +0.5 and -0.5 LSB, from the start of the bit cycle (us) | 100 | 69.7 | 67.8 | 78.0 | comparator |
+| Comparator block resolve time, worst of 20 mismatch draws (us, project) | 100 |  | 69.42 | 84.57 | comparator_block |
+| Phase margin of the DAC reference loop (deg) | at least 45 | 58.9 | 60.8 | 57.4 | dacbias |
+| Total power at Cs = 20 pF, both supplies and the reference branch (uW) | 2.0 | 1.59 |  |  | power |
 | Code shift at 5 pF, vhv from 4.5 to 5.5 V (LSB, stretch) | 1 | 0 | 0 | 0 | supply |
+| Bend from the reference copies, 32 abs(c - d), worst of 20 mismatch draws (LSB, project) | 0.6 |  | 0.45 | 0.40 | mirrors |
+| Held split of the front end at 1.5 and 20 pF (LSB, project) | 1.5 | 0.96 | 1.24 | 1.02 | frontend |
+| DAC full-scale error (LSB, project, unmet at fast) | 1.0 | 0.50 | 0.27 | 1.29 | dac |
+| DNL of the extracted DAC array's bit weights, worst of 20 mismatch draws (LSB) | 0.75 |  | 0.617 | 0.483 | dacweights |
 
-Power is judged at typical alone. The comparator bench runs the real front end, DAC and drivers on x at 1.5 pF, sets the trial code to the held value and trims the net current to +0.5 and -0.5 LSB (about 40 pA). Without mismatch the comparator output rests low in reset, so the -0.5 LSB step settles within 3 us and only the +0.5 LSB step shows a real resolve time. The codes sit up to 3 LSB below equation (5), within the conversion-error row. signoff/pending lists every row that is not met or not built.
+Power is judged at typical alone, and mismatch rows at slow and fast. The comparator bench runs the real front end, DAC and drivers on x at 1.5 pF, sets the trial code to the held value and trims the net current to +0.5 and -0.5 LSB (about 40 pA). The drawn DAC array covers 71524 um2. The block benches were also run at the crossings of the specified ranges (doc/corners.rst).
 
 ## 3 Operation
 
-One conversion takes ten cycles of the 10 kHz clock: one charge cycle, eight bit cycles and one plate-reset cycle. The charge time is 100 us, so the top plate of a 1.5 pF electrode ramps to about 2.5 V. Reset (rst_n low) must be held for at least 950 us after power-up. While the logic is in reset, sc_interface feeds the DAC reference loop a warm-up current, so the unit gate line is biased before the first conversion and the first conversion is valid.
+One conversion takes ten cycles of the 10 kHz clock: one charge cycle, eight bit cycles and one plate-reset cycle. The charge time is 100 us, so the top plate of a 1.5 pF electrode ramps to about 2.5 V. S5 and S6 track only in the second half of the charge cycle, and the SAR adds half an LSB to x so that it rounds. A reset (rst_n low) of two clock cycles is enough. After rst_n rises the logic runs five warm-up cycles, in which sc_interface feeds the DAC reference loop a warm-up current, so the first conversion is valid.
 
 ## 4 Tools and use
 
@@ -65,4 +74,4 @@ The commands below do all the set-up on a fresh machine.
 
 ## 5 Open items
 
-signoff/pending holds every row that is not met and every part not built yet: the converter model and its linearity and agreement benches, the logic's self-checking bench, reset test and OpenROAD flow, the drawn DAC array with its configuration of kind analog, and the four planted faults.
+signoff/pending holds every row that is not met and every part not built yet. Three project rows are unmet: the DAC's trial current settles to 1.7 to 2.0 LSB of its final value in the integrate windows against 0.25 LSB, a floating node of the warm-up branch reaches -0.28 V against -0.2 V, and the DAC's full-scale error is 1.29 LSB at fast against 1.0 LSB. The converter model with its linearity and agreement benches, the logic's self-checking bench, reset test and OpenROAD flow, and the model and logic faults are not built yet.
