@@ -49,7 +49,8 @@ save v(s1) v(s1_b) v(s2) v(s2_b) v(s34) v(s34_b) v(s56) v(s56_b)
 save v(is) v(x_ir) v(ref_sc)
 save v(xsc.cas_base) v(xsc.cr_bottom) v(xsc.cr_hold) v(xsc.diode1_drain)
 save v(xsc.diode2_drain) v(xsc.m1b_drain) v(xsc.m1c_drain) v(xsc.m2b_drain)
-save v(xsc.m2c_drain) v(xsc.sense_hold) v(xsc.warm_drain) v(xsc.warm_mid)
+save v(xsc.m2c_drain) v(xsc.sense_hold) v(xsc.warm_drain) v(xsc.warm_en)
+save v(xsc.warm_nor_mid)
 save v(xsc.pre_s) v(xsc.pre_r)
 tran 0.5u 2.0m
 write case.raw

@@ -71,11 +71,11 @@ ad=1.16
 as=1.16
 pd=8.58
 ps=8.58}
-C {lab_pin.sym} 540 30 0 1 {name=l5 sig_type=std_logic lab=helper}
+C {lab_pin.sym} 540 30 0 1 {name=l5 sig_type=std_logic lab=mpcd}
 C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=ref_held}
 C {lab_pin.sym} 540 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {1:8 copy of I_sum/2, gate held while tracking} 580 40 0 0 0.25 0.25 {}
+T {1:8 copy of I_sum/2, gate held while tracking; drain kept at ref's level by MPK} 580 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MCR
 model=nfet_01v8
 spiceprefix=X
@@ -970,3 +970,86 @@ C {lab_pin.sym} 500 3640 0 0 {name=l268 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 540 3670 0 1 {name=l269 sig_type=std_logic lab=ref_held}
 C {lab_pin.sym} 540 3640 0 1 {name=l270 sig_type=std_logic lab=vss}
 T {half-size dummy on the held side} 580 3680 0 0 0.25 0.25 {}
+T {MPC's cascode and its bias: MPC runs at its diodes' source-drain voltage where helper sits below ref} 0 3800 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3900 0 0 {name=MPK
+model=pfet_01v8_lvt
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=4
+L=1
+nf=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58}
+C {lab_pin.sym} 20 3870 0 1 {name=l280 sig_type=std_logic lab=mpcd}
+C {lab_pin.sym} -20 3900 0 0 {name=l281 sig_type=std_logic lab=vbk}
+C {lab_pin.sym} 20 3930 0 1 {name=l282 sig_type=std_logic lab=helper}
+C {lab_pin.sym} 20 3900 0 1 {name=l283 sig_type=std_logic lab=vdd}
+T {LVT cascode, short L: low drop, drain-side load only} 60 3940 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 3900 0 0 {name=MKD1
+model=pfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=4
+L=8
+nf=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58}
+C {lab_pin.sym} 540 3870 0 1 {name=l284 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 3900 0 0 {name=l285 sig_type=std_logic lab=kn1}
+C {lab_pin.sym} 540 3930 0 1 {name=l286 sig_type=std_logic lab=kn1}
+C {lab_pin.sym} 540 3900 0 1 {name=l287 sig_type=std_logic lab=vdd}
+T {a return diode's size: kn1 at ref's level} 580 3940 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 3900 0 0 {name=MKD2
+model=pfet_01v8_lvt
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=4
+L=1
+nf=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58}
+C {lab_pin.sym} 1060 3870 0 1 {name=l288 sig_type=std_logic lab=kn1}
+C {lab_pin.sym} 1020 3900 0 0 {name=l289 sig_type=std_logic lab=vbk}
+C {lab_pin.sym} 1060 3930 0 1 {name=l290 sig_type=std_logic lab=vbk}
+C {lab_pin.sym} 1060 3900 0 1 {name=l291 sig_type=std_logic lab=vdd}
+T {MPK's replica, vbk one LVT drop below kn1} 1100 3940 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 3900 0 0 {name=MKS
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=10
+L=2
+nf=1
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58}
+C {lab_pin.sym} 1580 3870 0 1 {name=l292 sig_type=std_logic lab=vbk}
+C {lab_pin.sym} 1540 3900 0 0 {name=l293 sig_type=std_logic lab=sink}
+C {lab_pin.sym} 1580 3930 0 1 {name=l294 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 3900 0 1 {name=l295 sig_type=std_logic lab=vss}
+T {one follower unit, about 4 nA through the pair} 1620 3940 0 0 0.25 0.25 {}
+C {capa.sym} 2080 3900 0 0 {name=CWK
+value=2f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 2080 3870 0 1 {name=l296 sig_type=std_logic lab=mpcd}
+C {lab_pin.sym} 2080 3930 0 1 {name=l297 sig_type=std_logic lab=vss}
+T {wire load estimate} 2140 3940 0 0 0.25 0.25 {}
+C {capa.sym} 2600 3900 0 0 {name=CWKB
+value=3f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 2600 3870 0 1 {name=l298 sig_type=std_logic lab=vbk}
+C {lab_pin.sym} 2600 3930 0 1 {name=l299 sig_type=std_logic lab=vss}
+T {wire load estimate} 2660 3940 0 0 0.25 0.25 {}
+C {capa.sym} 0 4160 0 0 {name=CWKN
+value=2f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 0 4130 0 1 {name=l300 sig_type=std_logic lab=kn1}
+C {lab_pin.sym} 0 4190 0 1 {name=l301 sig_type=std_logic lab=vss}
+T {wire load estimate} 60 4200 0 0 0.25 0.25 {}

@@ -499,7 +499,7 @@ C {lab_pin.sym} -20 1300 0 0 {name=l116 sig_type=std_logic lab=cas_base}
 C {lab_pin.sym} 20 1330 0 1 {name=l117 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1300 0 1 {name=l118 sig_type=std_logic lab=vss}
 T {sets unit Vds} 60 1340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1300 0 0 {name=SW_warm_track
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1300 0 0 {name=SW_warm
 model=nfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -511,26 +511,10 @@ as=0.29
 pd=2.58
 ps=2.58}
 C {lab_pin.sym} 540 1270 0 1 {name=l119 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 500 1300 0 0 {name=l120 sig_type=std_logic lab=s56}
-C {lab_pin.sym} 540 1330 0 1 {name=l121 sig_type=std_logic lab=warm_mid}
+C {lab_pin.sym} 500 1300 0 0 {name=l120 sig_type=std_logic lab=warm_en}
+C {lab_pin.sym} 540 1330 0 1 {name=l121 sig_type=std_logic lab=warm_drain}
 C {lab_pin.sym} 540 1300 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {on in reset only} 580 1340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 1300 0 0 {name=SW_warm_reset
-model=nfet_g5v0d10v5
-spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=1
-L=1
-nf=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58}
-C {lab_pin.sym} 1060 1270 0 1 {name=l123 sig_type=std_logic lab=warm_mid}
-C {lab_pin.sym} 1020 1300 0 0 {name=l124 sig_type=std_logic lab=s34}
-C {lab_pin.sym} 1060 1330 0 1 {name=l125 sig_type=std_logic lab=warm_drain}
-C {lab_pin.sym} 1060 1300 0 1 {name=l126 sig_type=std_logic lab=vss}
-T {on in reset only} 1100 1340 0 0 0.25 0.25 {}
+T {on in the warm-up cycles only (S3 to S6 closed); no series node floats} 580 1340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1300 0 0 {name=MW[13:0]
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -656,35 +640,80 @@ format="@name @pinlist @value"}
 C {lab_pin.sym} 1560 2310 0 1 {name=l161 sig_type=std_logic lab=pre_r}
 C {lab_pin.sym} 1560 2370 0 1 {name=l162 sig_type=std_logic lab=vss}
 T {wire load estimate} 1620 2380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2080 2340 0 0 {name=SW_warm_dummy
+T {warm-up enable: a 5 V NOR of s34_b and s56_b, high only while S3, S4, S5 and S6 are all closed} 0 2500 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2600 0 0 {name=MWN_P1
+model=pfet_g5v0d10v5
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=1
+L=0.5
+nf=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58}
+C {lab_pin.sym} 20 2570 0 1 {name=l200 sig_type=std_logic lab=vhv}
+C {lab_pin.sym} -20 2600 0 0 {name=l201 sig_type=std_logic lab=s34_b}
+C {lab_pin.sym} 20 2630 0 1 {name=l202 sig_type=std_logic lab=warm_nor_mid}
+C {lab_pin.sym} 20 2600 0 1 {name=l203 sig_type=std_logic lab=vhv}
+T {series pull-up, minimum length} 60 2640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 2600 0 0 {name=MWN_P2
+model=pfet_g5v0d10v5
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=1
+L=0.5
+nf=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58}
+C {lab_pin.sym} 540 2570 0 1 {name=l204 sig_type=std_logic lab=warm_nor_mid}
+C {lab_pin.sym} 500 2600 0 0 {name=l205 sig_type=std_logic lab=s56_b}
+C {lab_pin.sym} 540 2630 0 1 {name=l206 sig_type=std_logic lab=warm_en}
+C {lab_pin.sym} 540 2600 0 1 {name=l207 sig_type=std_logic lab=vhv}
+T {series pull-up, minimum length} 580 2640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 2600 0 0 {name=MWN_N1
 model=nfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=0.5
-L=1
+W=0.42
+L=0.5
 nf=1
-ad=0.145
-as=0.145
-pd=1.58
-ps=1.58}
-C {lab_pin.sym} 2100 2310 0 1 {name=l163 sig_type=std_logic lab=warm_mid}
-C {lab_pin.sym} 2060 2340 0 0 {name=l164 sig_type=std_logic lab=s34_b}
-C {lab_pin.sym} 2100 2370 0 1 {name=l165 sig_type=std_logic lab=warm_mid}
-C {lab_pin.sym} 2100 2340 0 1 {name=l166 sig_type=std_logic lab=vss}
-T {half-size dummy of SW_warm_reset, keeps warm_mid above -0.2 V when S3 and S4 open} 2140 2380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 2340 0 0 {name=SW_warm_dummy_track
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42}
+C {lab_pin.sym} 1060 2570 0 1 {name=l208 sig_type=std_logic lab=warm_en}
+C {lab_pin.sym} 1020 2600 0 0 {name=l209 sig_type=std_logic lab=s34_b}
+C {lab_pin.sym} 1060 2630 0 1 {name=l210 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 2600 0 1 {name=l211 sig_type=std_logic lab=vss}
+T {pull-down, minimum size} 1100 2640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 2600 0 0 {name=MWN_N2
 model=nfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=0.5
-L=1
+W=0.42
+L=0.5
 nf=1
-ad=0.145
-as=0.145
-pd=1.58
-ps=1.58}
-C {lab_pin.sym} 2620 2310 0 1 {name=l167 sig_type=std_logic lab=warm_mid}
-C {lab_pin.sym} 2580 2340 0 0 {name=l168 sig_type=std_logic lab=s56_b}
-C {lab_pin.sym} 2620 2370 0 1 {name=l169 sig_type=std_logic lab=warm_mid}
-C {lab_pin.sym} 2620 2340 0 1 {name=l170 sig_type=std_logic lab=vss}
-T {half-size dummy of SW_warm_track, both switches open together at the charge start} 2660 2380 0 0 0.25 0.25 {}
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42}
+C {lab_pin.sym} 1580 2570 0 1 {name=l212 sig_type=std_logic lab=warm_en}
+C {lab_pin.sym} 1540 2600 0 0 {name=l213 sig_type=std_logic lab=s56_b}
+C {lab_pin.sym} 1580 2630 0 1 {name=l214 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 2600 0 1 {name=l215 sig_type=std_logic lab=vss}
+T {pull-down, minimum size} 1620 2640 0 0 0.25 0.25 {}
+C {capa.sym} 2080 2600 0 0 {name=CWWE
+value=3f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 2080 2570 0 1 {name=l216 sig_type=std_logic lab=warm_en}
+C {lab_pin.sym} 2080 2630 0 1 {name=l217 sig_type=std_logic lab=vss}
+T {wire load estimate} 2140 2640 0 0 0.25 0.25 {}
+C {capa.sym} 2600 2600 0 0 {name=CWWN
+value=1f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 2600 2570 0 1 {name=l218 sig_type=std_logic lab=warm_nor_mid}
+C {lab_pin.sym} 2600 2630 0 1 {name=l219 sig_type=std_logic lab=vss}
+T {wire load estimate} 2660 2640 0 0 0.25 0.25 {}
