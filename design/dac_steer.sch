@@ -81,7 +81,7 @@ model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=16
-L=1
+L=4
 nf=2
 ad=2.32
 as=4.64
@@ -91,7 +91,7 @@ C {lab_pin.sym} 1060 -30 0 1 {name=l9 sig_type=std_logic lab=helper}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1060 30 0 1 {name=l11 sig_type=std_logic lab=bref}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {holds bref at the bit lines' level} 1100 40 0 0 0.25 0.25 {}
+T {holds bref at the bit lines' level; same W/L per unit as MC7..MC0} 1100 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 0 0 0 {name=CC
 model=cap_mim_m3_1
 W=31
@@ -138,7 +138,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=44
-L=1
+L=4
 nf=6
 ad=6.38
 as=8.5067
@@ -148,7 +148,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l23 sig_type=std_logic lab=bias}
 C {lab_pin.sym} -20 260 0 0 {name=l24 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 20 290 0 1 {name=l25 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 20 260 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {LVT, bit lines about 0.1 V below sink} 60 300 0 0 0.25 0.25 {}
+T {LVT, L 4 um as the cascodes, bit lines about 0.1 V below sink} 60 300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=MBN[1:0]
 model=nfet_01v8
 spiceprefix=X
@@ -170,7 +170,7 @@ model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=64
-L=1
+L=4
 nf=8
 ad=9.28
 as=11.6
@@ -180,7 +180,7 @@ C {lab_pin.sym} 1060 230 0 1 {name=l31 sig_type=std_logic lab=tail7}
 C {lab_pin.sym} 1020 260 0 0 {name=l32 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1060 290 0 1 {name=l33 sig_type=std_logic lab=b7}
 C {lab_pin.sym} 1060 260 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {width follows the bit weight} 1100 300 0 0 0.25 0.25 {}
+T {width follows the bit weight; L 4 um for gain against x} 1100 300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 260 0 0 {name=MS7
 model=nfet_01v8
 spiceprefix=X
@@ -218,7 +218,7 @@ model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=32
-L=1
+L=4
 nf=4
 ad=4.64
 as=6.96
@@ -265,7 +265,7 @@ model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=16
-L=1
+L=4
 nf=2
 ad=2.32
 as=4.64
@@ -312,7 +312,7 @@ model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=8
-L=1
+L=4
 nf=1
 ad=2.32
 as=2.32
@@ -359,7 +359,7 @@ model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=4
-L=1
+L=4
 nf=1
 ad=1.16
 as=1.16
@@ -406,7 +406,7 @@ model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=2
-L=1
+L=4
 nf=1
 ad=0.58
 as=0.58
@@ -453,7 +453,7 @@ model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=1
-L=1
+L=4
 nf=1
 ad=0.29
 as=0.29
@@ -500,7 +500,7 @@ model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=0.5
-L=1
+L=4
 nf=1
 ad=0.145
 as=0.145
