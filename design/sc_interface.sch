@@ -721,15 +721,15 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2860 0 0 {name=S1_steer
 model=nfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=1
-L=0.5
+W=0.42
+L=20
 nf=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58}
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42}
 C {lab_pin.sym} 20 2830 0 1 {name=l220 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 2860 0 0 {name=l221 sig_type=std_logic lab=s1_b}
 C {lab_pin.sym} 20 2890 0 1 {name=l222 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2860 0 1 {name=l223 sig_type=std_logic lab=vss}
-T {steers the charge current to vss while S1 is open, so the reference output never collapses and its mirror gate stays still} 60 2900 0 0 0.25 0.25 {}
+T {steers the charge current to vss while S1 is open, so the reference output never collapses and its mirror gate stays still; L 20 um keeps it weak, so an overlap with S1 barely discharges the top plate} 60 2900 0 0 0.25 0.25 {}

@@ -341,7 +341,7 @@ warm_mid, between the two series switches of the reference warm-up branch,
 floats once both open at the start of the charge cycle, and their gates kick
 it to -0.35 V (slow). Half-size dummies on s34_b and s56_b brought it to
 -0.28 V at fast, still below the -0.2 V row. The plate reset itself stays
-above -0.18 V. Open.
+above -0.18 V. Fixed in section 1.44.
 
 1.41 DAC loop phase margin 44 degrees at ff and 0 C
 ----------------------------------------------------
@@ -360,4 +360,64 @@ The dac bench gives the full scale 1.29 LSB above 255 units at fast, because
 the PMOS return's copy MPC runs about 0.7 V further from its source than its
 eight diodes. Longer return devices (W 8 um, L 16 um, the same W/L) made it
 15.6 LSB and were dropped. A cascode that holds MPC's drain at the diodes'
-level is the next step. Open.
+level is the next step. Fixed in section 1.43.
+
+1.43 PMOS return's copy away from its diodes' drain voltage
+-----------------------------------------------------------
+
+A cascode on MPC was first thought impossible, because at the slow corner
+the helper node (0.82 V) sits above ref (0.69 V). It is possible with a
+cascode that only acts where it is needed: MPK, an LVT PMOS (W 4 um,
+L 1 um), takes MPC's drain to helper, and its gate sits one LVT drop below a
+return-diode replica (MKD1, MKD2, fed 4 nA by one follower unit MKS), so MPC's
+drain is held near ref wherever helper is lower than ref (tt and fast). At
+slow the cascode is a closed switch and MPC runs as before. The dac bench
+gives 0.07 (tt), 0.28 (slow) and 0.18 LSB (fast) against 0.50, 0.27 and
+1.29 before, and the DAC loop's phase margin did not move. A first
+replica of standard-threshold devices did not fit under the slow corner's
+1.62 V supply and pulled vbk to 0 V.
+
+1.44 Warm-up branch as one switch
+---------------------------------
+
+Sizing the dummy of the s34 switch up (0.5, 1, 1.5 and 2 um) moved the
+kick on warm_mid from -0.28 V to -0.15 V at tt only slowly, because the
+dummy's edge arrives while the main switch still conducts and bleeds to the
+sinks. The series pair is gone: one switch SW_warm joins ref to the warm-up
+sinks, and its gate warm_en comes from a 5 V NOR of s34_b and s56_b inside
+sc_interface, high only in the warm-up cycles. No node floats between
+switches, and the lowest node in the hold bench is now -0.09 V (tt, slow)
+and -0.18 V (fast, the plate reset itself).
+
+1.45 The reference output collapsed when S1 opened
+--------------------------------------------------
+
+Saving every node of a 5 pF conversion showed what moved ref by 1.9 mV in
+the bit-7 window: when S1 opened, the charge current had nowhere to go, the
+iref output rose to 3.8 V, its 64 mirror units left saturation, and their
+gate charge kicked the mirror gate line shared by every bias output of
+iref_source (ib_sub into ref, ib_dac, ib_cas, ib_sense). A switch S1_steer
+on s1_b now steers the charge current to vss whenever S1 is open, so the
+output branch never leaves saturation. dac_settle_lsb at tt went from 1.65
+to 0.98 LSB. The charge current now flows all the time, which costs about
+0.23 uW from vhv: the power bench gives 1.82 uW at tt against 1.59 uW.
+Buffering the copies' cascode gate, decoupling ib_cas with 5 pF and
+buffering the clamp and dump copies of ref changed nothing, which is how
+those paths were ruled out.
+
+1.46 x's swing charges the bit lines
+------------------------------------
+
+What is left of dac_settle_lsb comes from x's swing: with a bit steered to
+x its tail follows x, and the bit line below the cascode moves by about
+2 mV when x rises by 0.45 V (a cascode gain of about 200). The charge that
+moves the bit line's capacitance flows through the cascode and shows as a
+trial-current error of up to 1 LSB averaged over the window; the DC part is
+only 0.035 LSB. Longer cascodes (L 4 um, with MCR and MCB at the same length
+so the bit lines keep their level) brought the 5 pF case from 1.65 to
+0.25 LSB together with section 1.45, but the 1.5 and 20 pF cases, where x
+runs to its clamps, stay at 0.88 and 0.98 LSB. An LVT upper clamp (x held
+below 0.76 V) made the error negative in the MSB window. A gate drive that
+makes the steering switches a second cascode, with x's lower clamp raised
+to keep them in saturation, is the next step. Open.
+

@@ -102,11 +102,16 @@ the fix taken and the run that covers it.
      - S5 and S6 close at the falling clock edge of the charge cycle, the
        gate of the PMOS return's copy is held on 4 pF from the plate reset
        until S1 opens, and the bottom plates are clamped near their diode
-       level in reset instead of at 0 V.
+       level in reset instead of at 0 V. A second cause was found later:
+       when S1 opened, the reference output collapsed and kicked the mirror
+       gate shared by every bias output of iref_source, ib_sub into ref
+       among them. The charge current is now steered to vss while S1 is
+       open, and the bit cascodes are L 4 um.
      - convert bench, dac_settle_lsb at every corner (row dac_settle):
-       unmet at 1.87, 2.10 and 2.24 LSB, listed as pending; dacbias bench
-       with the real sc_interface copies on ref and x loaded by the
-       inversion mirror and the comparator.
+       still unmet at 0.98, 0.67 and 1.68 LSB (tt, slow, fast) from x's
+       swing through the bit cascodes, listed as pending with its
+       attempts; dacbias bench with the real sc_interface copies on ref
+       and x loaded by the inversion mirror and the comparator.
    * - R4
      - x swings from 0.17 to 1.75 V while integrating, the bit cascodes
        leave saturation and the gate line moves by up to 5.4 mV when reset
@@ -149,8 +154,9 @@ the fix taken and the run that covers it.
        SAR rounds. The fast-corner copy gain error of R5 was removed at its
        cause.
      - convert and carries benches at every corner. The PMOS return's
-       gain is judged by the dac bench (row dac_fullscale), unmet at fast
-       and listed as pending.
+       gain is judged by the dac bench (row dac_fullscale). It missed at
+       fast (1.29 LSB) until MPC got an LVT cascode with a replica bias
+       that holds its drain near its diodes' level.
    * - R8
      - The plate reset drives sense and cr_bottom to -0.55 V for about
        15 ns at 1.5 pF.
@@ -159,9 +165,10 @@ the fix taken and the run that covers it.
        L 20 um), and S3 and S4 clamp to followers that can source the
        discharge current.
      - hold bench, min_node_v from the first conversion on (row
-       plate_reset_undershoot). The plate reset stays above -0.18 V, but
-       the floating node between the two warm-up switches reaches
-       -0.28 V, so the row is listed as pending.
+       plate_reset_undershoot). The floating node between two series
+       warm-up switches reached -0.28 V; the branch is now one switch
+       enabled by a 5 V NOR, and the lowest node is the plate reset's
+       own, above -0.18 V.
    * - R9
      - The first conversion is valid only after 950 us of reset.
      - minor
