@@ -87,8 +87,11 @@ def settle_errors(waves, vdd, label="record", conversions=CONVERSIONS):
     peak = 0.0
     previous = -np.inf
     for edge in edges[:conversions]:
+        # The last window closes at the clock edge that registers the code,
+        # so its end may fall a time step after the valid edge: a window
+        # belongs to the conversion in which it opens.
         mine = [(start, end) for start, end in windows
-                if previous < start and end <= edge]
+                if previous < start < edge]
         if len(mine) != BITS:
             raise CodeError(f"{label}: {len(mine)} integrate windows before "
                             f"the code at {edge:g} s, expected {BITS}")

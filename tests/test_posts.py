@@ -79,6 +79,23 @@ def test_settle_known_answer(cases):
     assert peak == pytest.approx(0.64, abs=0.005)
 
 
+@pytest.mark.parametrize("delay", [0.3e-6, 1e-6])
+def test_settle_window_closing_after_the_code_edge(cases, delay):
+    # The comparator reset rises a little after valid, as in a run whose
+    # time steps fall differently on the two edges: the last window of each
+    # conversion still belongs to it, and the errors do not change.
+    waves = read_raw(os.path.join(cases, "settle_known.raw"))
+    time = np.asarray(waves["time"], dtype=float)
+    rst = np.asarray(waves[convert_post.INTEGRATE], dtype=float)
+    waves[convert_post.INTEGRATE] = np.interp(time - delay, time, rst)
+    windows, _ = convert_post.settle_errors(waves, 1.8)
+    assert len(windows) == 2 and all(len(conversion) == 8 for conversion in windows)
+    # the 50 us error step is averaged over a window longer by the delay
+    share = 50e-6 / (50e-6 + delay)
+    assert windows[0][1] == pytest.approx(0.32 * share, abs=0.01)
+    assert windows[1][0] == pytest.approx(-0.64 * share, abs=0.01)
+
+
 @pytest.mark.parametrize("first, second", [("settle_known.raw", "settle_reversed.raw"),
                                            ("settle_reversed.raw", "settle_known.raw")])
 def test_settle_worst_is_order_free(cases, tmp_path, first, second):
