@@ -36,7 +36,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=256
-L=4
+L=1
 nf=32
 ad=37.12
 as=39.44
@@ -46,7 +46,7 @@ C {lab_pin.sym} 540 30 0 1 {name=l5 sig_type=std_logic lab=iref_in}
 C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 540 -30 0 1 {name=l7 sig_type=std_logic lab=in_mid}
 C {lab_pin.sym} 540 0 0 1 {name=l8 sig_type=std_logic lab=in_mid}
-T {own well, no body effect} 580 40 0 0 0.25 0.25 {}
+T {own well, no body effect; L 1 um, so its drop leaves the units 0.11 V or more} 580 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 0 0 0 {name=MU_out[63:0]
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -68,7 +68,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=256
-L=4
+L=1
 nf=32
 ad=37.12
 as=39.44
@@ -78,7 +78,7 @@ C {lab_pin.sym} 1580 30 0 1 {name=l13 sig_type=std_logic lab=iref_out}
 C {lab_pin.sym} 1540 0 0 0 {name=l14 sig_type=std_logic lab=pcas_out}
 C {lab_pin.sym} 1580 -30 0 1 {name=l15 sig_type=std_logic lab=out_mid}
 C {lab_pin.sym} 1580 0 0 1 {name=l16 sig_type=std_logic lab=out_mid}
-T {own well, no body effect} 1620 40 0 0 0.25 0.25 {}
+T {own well, no body effect; L 1 um, so its drop leaves the units 0.11 V or more} 1620 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 0 0 0 {name=MU_sense[29:0]
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -100,7 +100,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=20
-L=4
+L=1
 nf=3
 ad=3.8667
 as=3.8667
@@ -110,7 +110,7 @@ C {lab_pin.sym} 2620 30 0 1 {name=l21 sig_type=std_logic lab=ib_sense}
 C {lab_pin.sym} 2580 0 0 0 {name=l22 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 2620 -30 0 1 {name=l23 sig_type=std_logic lab=sense_mid}
 C {lab_pin.sym} 2620 0 0 1 {name=l24 sig_type=std_logic lab=sense_mid}
-T {own well, no body effect} 2660 40 0 0 0.25 0.25 {}
+T {own well, no body effect; L 1 um, so its drop leaves the units 0.11 V or more} 2660 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 260 0 0 {name=MU_ref[29:0]
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -132,7 +132,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=20
-L=4
+L=1
 nf=3
 ad=3.8667
 as=3.8667
@@ -142,7 +142,7 @@ C {lab_pin.sym} 540 290 0 1 {name=l29 sig_type=std_logic lab=ib_ref}
 C {lab_pin.sym} 500 260 0 0 {name=l30 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 540 230 0 1 {name=l31 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} 540 260 0 1 {name=l32 sig_type=std_logic lab=ref_mid}
-T {own well, no body effect} 580 300 0 0 0.25 0.25 {}
+T {own well, no body effect; L 1 um, so its drop leaves the units 0.11 V or more} 580 300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 260 0 0 {name=MU_sub[29:0]
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -164,7 +164,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=20
-L=4
+L=1
 nf=3
 ad=3.8667
 as=3.8667
@@ -174,7 +174,7 @@ C {lab_pin.sym} 1580 290 0 1 {name=l37 sig_type=std_logic lab=ib_sub}
 C {lab_pin.sym} 1540 260 0 0 {name=l38 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1580 230 0 1 {name=l39 sig_type=std_logic lab=sub_mid}
 C {lab_pin.sym} 1580 260 0 1 {name=l40 sig_type=std_logic lab=sub_mid}
-T {own well, no body effect} 1620 300 0 0 0.25 0.25 {}
+T {own well, no body effect; L 1 um, so its drop leaves the units 0.11 V or more} 1620 300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 260 0 0 {name=MU_cas[4:0]
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -196,7 +196,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=20
-L=4
+L=1
 nf=3
 ad=3.8667
 as=3.8667
@@ -206,7 +206,7 @@ C {lab_pin.sym} 2620 290 0 1 {name=l45 sig_type=std_logic lab=ib_cas}
 C {lab_pin.sym} 2580 260 0 0 {name=l46 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 2620 230 0 1 {name=l47 sig_type=std_logic lab=cas_mid}
 C {lab_pin.sym} 2620 260 0 1 {name=l48 sig_type=std_logic lab=cas_mid}
-T {own well, no body effect} 2660 300 0 0 0.25 0.25 {}
+T {own well, no body effect; L 1 um, so its drop leaves the units 0.11 V or more} 2660 300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 520 0 0 {name=MU_comp[24:0]
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -228,7 +228,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=100
-L=4
+L=1
 nf=13
 ad=15.6154
 as=15.6154
@@ -238,7 +238,7 @@ C {lab_pin.sym} 540 550 0 1 {name=l53 sig_type=std_logic lab=ib_comp}
 C {lab_pin.sym} 500 520 0 0 {name=l54 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 540 490 0 1 {name=l55 sig_type=std_logic lab=comp_mid}
 C {lab_pin.sym} 540 520 0 1 {name=l56 sig_type=std_logic lab=comp_mid}
-T {own well, no body effect} 580 560 0 0 0.25 0.25 {}
+T {own well, no body effect; L 1 um, so its drop leaves the units 0.11 V or more} 580 560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 520 0 0 {name=MU_dac[9:0]
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -260,7 +260,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=40
-L=4
+L=1
 nf=5
 ad=6.96
 as=6.96
@@ -270,7 +270,7 @@ C {lab_pin.sym} 1580 550 0 1 {name=l61 sig_type=std_logic lab=ib_dac}
 C {lab_pin.sym} 1540 520 0 0 {name=l62 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1580 490 0 1 {name=l63 sig_type=std_logic lab=dac_mid}
 C {lab_pin.sym} 1580 520 0 1 {name=l64 sig_type=std_logic lab=dac_mid}
-T {own well, no body effect} 1620 560 0 0 0.25 0.25 {}
+T {own well, no body effect; L 1 um, so its drop leaves the units 0.11 V or more} 1620 560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 520 0 0 {name=MU_bias[1:0]
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -323,18 +323,18 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 780 0 0 {name=MN_sink
 model=nfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=1
-L=4
+W=0.42
+L=8
 nf=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58}
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42}
 C {lab_pin.sym} 540 750 0 1 {name=l77 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 500 780 0 0 {name=l78 sig_type=std_logic lab=sink_gate}
 C {lab_pin.sym} 540 810 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 780 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {sinks the gate diode current} 580 820 0 0 0.25 0.25 {}
+T {sinks the gate diode current, a fifth of the sink diode, so MP_pcas stays 24 mV or more below threshold} 580 820 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 780 0 0 {name=MP_pcas_out
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -355,18 +355,18 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 780 0 0 {name=MN_sink_out
 model=nfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=1
-L=4
+W=0.42
+L=8
 nf=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58}
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42}
 C {lab_pin.sym} 1580 750 0 1 {name=l85 sig_type=std_logic lab=pcas_out}
 C {lab_pin.sym} 1540 780 0 0 {name=l86 sig_type=std_logic lab=sink_gate}
 C {lab_pin.sym} 1580 810 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 780 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {sinks the output gate diode} 1620 820 0 0 0.25 0.25 {}
+T {sinks the output gate diode, a fifth of the sink diode, so MP_pcas_out stays below threshold} 1620 820 0 0 0.25 0.25 {}
 C {capa.sym} 2080 780 0 0 {name=Cw_gate
 value=60f
 format="@name @pinlist @value"}

@@ -421,3 +421,26 @@ below 0.76 V) made the error negative in the MSB window. A gate drive that
 makes the steering switches a second cascode, with x's lower clamp raised
 to keep them in saturation, is the next step. Open.
 
+
+1.47 iref_source's cascode gate diodes above threshold
+------------------------------------------------------
+
+MP_pcas and MP_pcas_out (W 0.42 um, L 20 um, the kit's narrowest and
+longest) carried 2.8 nA and sat 41 mV above threshold at tt. A lower diode
+current alone raised the cascode gates, took the mirror units' drain
+voltage from 166 to 94 mV and cut the bias currents by a quarter. Both
+changes together keep every device in subthreshold: the diodes' sinks are a
+fifth of the sink diode (W 0.42 um, L 8 um), and the cascodes are L 1 um
+instead of 4 um, so their own drop shrinks by about as much as the gates
+rose. The iref bench gives the diodes 33 (tt), 41 (slow) and 24 mV (fast)
+below threshold, unit drain voltages of 162, 110 and 231 mV, and
+compliance headroom of 190, 190 and 240 mV against the 350 mV row.
+
+1.48 The last settling window missed at the slow corner
+--------------------------------------------------------
+
+The full sign-off run stopped at slow with "7 integrate windows before the
+code": the last window of the second conversion closes at the same clock
+edge that raises valid, and its end fell one time step after the edge. A
+window now belongs to the conversion in which it opens, and a test shifts
+the comparator reset after valid by 0.3 and 1 us.
