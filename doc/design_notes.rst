@@ -433,7 +433,7 @@ changes together keep every device in subthreshold: the diodes' sinks are a
 fifth of the sink diode (W 0.42 um, L 8 um), and the cascodes are L 1 um
 instead of 4 um, so their own drop shrinks by about as much as the gates
 rose. The iref bench gives the diodes 33 (tt), 41 (slow) and 24 mV (fast)
-below threshold, unit drain voltages of 162, 110 and 231 mV, and
+below threshold, unit drain voltages of 179, 129 and 246 mV, and
 compliance headroom of 190, 190 and 240 mV against the 350 mV row.
 
 1.48 The last settling window missed at the slow corner
