@@ -428,13 +428,18 @@ to keep them in saturation, is the next step. Open.
 MP_pcas and MP_pcas_out (W 0.42 um, L 20 um, the kit's narrowest and
 longest) carried 2.8 nA and sat 41 mV above threshold at tt. A lower diode
 current alone raised the cascode gates, took the mirror units' drain
-voltage from 166 to 94 mV and cut the bias currents by a quarter. Both
-changes together keep every device in subthreshold: the diodes' sinks are a
-fifth of the sink diode (W 0.42 um, L 8 um), and the cascodes are L 1 um
-instead of 4 um, so their own drop shrinks by about as much as the gates
-rose. The iref bench gives the diodes 33 (tt), 41 (slow) and 24 mV (fast)
-below threshold, unit drain voltages of 179, 129 and 246 mV, and
-compliance headroom of 190, 190 and 240 mV against the 350 mV row.
+voltage from 166 to 94 mV and cut the bias currents by a quarter. For the
+bias outputs both changes together keep every device in subthreshold:
+MP_pcas's sink is a fifth of the sink diode (W 0.42 um, L 8 um), and their
+cascodes are L 1 um instead of 4 um, so their own drop shrinks by about as
+much as the gate rose. MP_pcas is then 33 (tt), 41 (slow) and 24 mV (fast)
+below threshold. The same change on the output branch (MP_pcas_out and
+MC_out) passed the whole sign-off run but left the output units with less
+drain voltage, and the output's step from the top plate's level to vss at
+each S1 edge kicked the shared mirror gate again: dac_settle_lsb at 1.5 pF
+went from 0.69 to 1.61 LSB (tt) and from 0.58 to 1.74 LSB (slow). The
+output branch is back as it was, and MP_pcas_out stays 41 mV above
+threshold (listed as pending).
 
 1.48 The last settling window missed at the slow corner
 --------------------------------------------------------
