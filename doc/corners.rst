@@ -71,36 +71,36 @@ takes no vhv.
      - 170
    * - frontend
      - split error, LSB (1.5)
-     - 0.75
-     - 0.93
-     - 1.31
-     - 1.08
-     - 0.95
-     - 0.98
+     - 0.66
+     - 0.66
+     - 1.29
+     - 0.85
+     - 0.60
+     - 0.62
    * - mirrors
      - bend, LSB (0.6)
-     - 0.014
-     - 0.003
+     - 0.013
      - 0.002
+     - 0.003
      - 0.057
      - 0.004
      - 0.004
    * - dac
      - full-scale error, LSB (1.0)
-     - 0.49
-     - 0.69
-     - 0.49
-     - 0.71
-     - 0.50
-     - 0.50
+     - 0.09
+     - 0.07
+     - 0.04
+     - 0.16
+     - 0.06
+     - 0.06
    * - dacbias
      - phase margin, deg (45)
-     - 63.0
-     - 54.5
-     - 60.8
-     - 57.4
-     - 62.1
-     - 55.1
+     - 59.8
+     - 49.9
+     - 56.9
+     - 53.6
+     - 58.5
+     - 50.7
    * - comparator_block
      - resolve time, us (100)
      - 68.8
@@ -147,8 +147,15 @@ takes no vhv.
 
 The first pass gave the DAC reference loop 44.2 degrees of phase margin at
 fast, 0 C, below the 45 degree row. The compensation capacitor on the helper
-node was raised from 1.46 to 1.92 pF (rangecdc Design Notes, section 1.41),
-and the dacbias figures in the table are from the mended loop. Every other
-block held its row at every crossing. The frontend figures were taken with an
-earlier form of the warm-up dummies of section 1.40 (one dummy, on s56_b) and
-were not repeated with the final two.
+node was raised from 1.46 to 1.92 pF (rangecdc Design Notes, section 1.41).
+Every other block held its row at every crossing.
+
+The iref, frontend, mirrors, dac and dacbias rows were run again after the
+changes of sections 1.43 to 1.47 (the cascode on the PMOS return's copy,
+the single warm-up switch, the steered charge current, the L 4 um bit
+cascodes and the bias side of iref_source), on the schematics of commit
+30aa7b3, and the table gives those figures. The loop margin at fast, 0 C is
+now 49.9 degrees, lower than the 54.5 degrees after the first fix, mostly
+from the longer bit and reference cascodes. The comparator_block, drivers
+and dacweights rows are from the first pass; their benches hold none of the
+changed blocks.

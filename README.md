@@ -32,33 +32,34 @@ design/cdc_core.spice wires the blocks by hand, and logic/sar_logic.sv sequences
 
 ## 2 Results
 
-The figures below come from one whole `signoff run` of signoff/rangecdc.toml and signoff/dac_array.toml, as `make check` runs them, at commit 37fb4ab, in ngspice 45. Every block is a transistor schematic with estimated wire loads except the DAC unit array, which is the netlist extracted from its drawn layout (parasitic capacitance only). The rows that the specification judges on the model are not built yet. The corners are tt (1.8 V, 5.0 V, 27 C), slow (ss, 1.62 V, 4.5 V, 0 C, res and cap high) and fast (ff, 1.98 V, 5.5 V, 70 C, res and cap low). Rows marked project are the project's own.
+The figures below come from one whole `signoff run` of signoff/rangecdc.toml and signoff/dac_array.toml, as `make check` runs them, at commit 30aa7b3, in ngspice 45. Every block is a transistor schematic with estimated wire loads except the DAC unit array, which is the netlist extracted from its drawn layout (parasitic capacitance only). The rows that the specification judges on the model are not built yet. The corners are tt (1.8 V, 5.0 V, 27 C), slow (ss, 1.62 V, 4.5 V, 0 C, res and cap high) and fast (ff, 1.98 V, 5.5 V, 70 C, res and cap low). Rows marked project are the project's own. tools/readme_results.py wrote the table from that run's values.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Conversion error, worst of 1.5, 5 and 20 pF and a short-reset case at 5 pF, two conversions each (LSB) | 4 | 0.67 | 0.75 | 1.36 | convert |
-| Codes at 1.5, 5 and 20 pF and after a 200 us reset at 5 pF, first and second conversion |  | 51 51, 170 170, 231 231, 170 170 | 36 36, 162 162, 228 228, 162 162 | 66 66, 178 178, 233 233, 178 178 | convert |
+| Conversion error, worst of 1.5, 5 and 20 pF and a short-reset case at 5 pF, two conversions each (LSB) | 4 | 0.67 | 0.75 | 0.36 | convert |
+| Codes at 1.5, 5 and 20 pF and after a 200 us reset at 5 pF, first and second conversion |  | 51 51, 170 170, 232 232, 170 170 | 36 36, 162 162, 228 228, 162 162 | 66 66, 179 179, 234 234, 179 179 | convert |
 | Equation (5) with the corner's Cr at 1.5, 5 and 20 pF |  | 51.2, 170.7, 231.6 | 36.6, 162.0, 228.7 | 66.4, 179.2, 234.4 | convert |
-| Conversion error either side of the carries into 64, 128, 160 and 192 (LSB, project) | 4 | 1.20 | 0.80 | 1.20 | carries |
+| Conversion error either side of the carries into 64, 128, 160 and 192 (LSB, project) | 4 | 0.80 | 0.80 | 0.80 | carries |
 | Sampling edges with comp between 10 and 90 % of vdd (project) | 0 | 0 | 0 | 0 | convert |
-| Trial-current error in the integrate windows against the settled DAC (LSB, project, unmet) | 0.25 | 1.67 | 1.94 | 2.02 | convert |
-| Drift of the held difference, worst of 1.5 and 20 pF (LSB) | 2 | 0.022 | 0.023 | 0.295 | hold |
-| Lowest sc_interface node from the first conversion on (V, project, unmet) | at least -0.2 | -0.271 | -0.265 | -0.276 | hold |
-| Comparator resolve time at +0.5 and -0.5 LSB, from the start of the bit cycle (us) | 100 | 69.7 | 67.8 | 78.0 | comparator |
+| Trial-current error in the integrate windows against the settled DAC (LSB, project, unmet) | 0.25 | 0.98 | 0.67 | 1.69 | convert |
+| Drift of the held difference, worst of 1.5 and 20 pF (LSB) | 2 | 0.020 | 0.018 | 0.283 | hold |
+| Lowest sc_interface node from the first conversion on (V, project) | at least -0.2 | -0.142 | -0.116 | -0.173 | hold |
+| Comparator resolve time at +0.5 and -0.5 LSB, from the start of the bit cycle (us) | 100 | 69.4 | 67.5 | 77.7 | comparator |
 | Comparator block resolve time, worst of 20 mismatch draws (us, project) | 100 |  | 69.42 | 84.57 | comparator_block |
-| Phase margin of the DAC reference loop (deg) | at least 45 | 58.9 | 60.8 | 57.4 | dacbias |
-| Total power at Cs = 20 pF, both supplies and the reference branch (uW) | 2.0 | 1.59 |  |  | power |
+| Phase margin of the DAC reference loop (deg) | at least 45 | 54.9 | 57.1 | 53.5 | dacbias |
+| Total power at Cs = 20 pF, both supplies and the reference branch (uW) | 2.0 | 1.82 |  |  | power |
 | Code shift at 5 pF, vhv from 4.5 to 5.5 V (LSB, stretch) | 1 | 0 | 0 | 0 | supply |
 | Bend from the reference copies, 32 abs(c - d), worst of 20 mismatch draws (LSB, project) | 0.6 |  | 0.45 | 0.40 | mirrors |
-| Held split of the front end at 1.5 and 20 pF (LSB, project) | 1.5 | 0.96 | 1.24 | 1.02 | frontend |
-| DAC full-scale error (LSB, project, unmet at fast) | 1.0 | 0.50 | 0.27 | 1.29 | dac |
+| Held split of the front end at 1.5 and 20 pF (LSB, project) | 1.5 | 0.65 | 1.26 | 0.83 | frontend |
+| DAC full-scale error (LSB, project) | 1.0 | 0.06 | 0.28 | 0.15 | dac |
+| Reference output compliance headroom below vhv (mV, project) | 350 | 170 | 150 | 210 | iref |
 | DNL of the extracted DAC array's bit weights, worst of 20 mismatch draws (LSB) | 0.75 |  | 0.617 | 0.483 | dacweights |
 
 Power is judged at typical alone, and mismatch rows at slow and fast. The comparator bench runs the real front end, DAC and drivers on x at 1.5 pF, sets the trial code to the held value and trims the net current to +0.5 and -0.5 LSB (about 40 pA). The drawn DAC array covers 71524 um2. The block benches were also run at the crossings of the specified ranges (doc/corners.rst).
 
 ## 3 Operation
 
-One conversion takes ten cycles of the 10 kHz clock: one charge cycle, eight bit cycles and one plate-reset cycle. The charge time is 100 us, so the top plate of a 1.5 pF electrode ramps to about 2.5 V. S5 and S6 track only in the second half of the charge cycle, and the SAR adds half an LSB to x so that it rounds. A reset (rst_n low) of two clock cycles is enough. After rst_n rises the logic runs five warm-up cycles, in which sc_interface feeds the DAC reference loop a warm-up current, so the first conversion is valid.
+One conversion takes ten cycles of the 10 kHz clock: one charge cycle, eight bit cycles and one plate-reset cycle. The charge time is 100 us, so the top plate of a 1.5 pF electrode ramps to about 2.5 V. S5 and S6 track only in the second half of the charge cycle, and the SAR adds half an LSB to x so that it rounds. While S1 is open, the charge current is steered to vss, so the reference output never leaves saturation and its shared mirror gate stays still through the decisions; this costs about 0.23 uW from vhv. A reset (rst_n low) of two clock cycles is enough. After rst_n rises the logic runs five warm-up cycles, in which sc_interface feeds the DAC reference loop a warm-up current, so the first conversion is valid.
 
 ## 4 Tools and use
 
@@ -74,4 +75,4 @@ The commands below do all the set-up on a fresh machine.
 
 ## 5 Open items
 
-signoff/pending holds every row that is not met and every part not built yet. Three project rows are unmet: the DAC's trial current settles to 1.7 to 2.0 LSB of its final value in the integrate windows against 0.25 LSB, a floating node of the warm-up branch reaches -0.28 V against -0.2 V, and the DAC's full-scale error is 1.29 LSB at fast against 1.0 LSB. The converter model with its linearity and agreement benches, the logic's self-checking bench, reset test and OpenROAD flow, and the model and logic faults are not built yet.
+signoff/pending holds every row that is not met and every part not built yet. One project row is unmet after the attempts recorded in doc/design_notes.rst: the DAC's trial current, averaged over each integrate window, is 0.98, 0.67, 1.69 LSB (tt, slow, fast) off its settled value against 0.25 LSB, because x's swing moves the bit lines below the steered cascodes and the charge that moves them reaches x. The conversion error itself is at most 0.75 LSB. The converter model with its linearity and agreement benches, the logic's self-checking bench, reset test and OpenROAD flow, and the model and logic faults are not built yet.
