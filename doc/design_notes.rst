@@ -387,7 +387,8 @@ sinks. The series pair is gone: one switch SW_warm joins ref to the warm-up
 sinks, and its gate warm_en comes from a 5 V NOR of s34_b and s56_b inside
 sc_interface, high only in the warm-up cycles. No node floats between
 switches, and the lowest node in the hold bench is now -0.09 V (tt, slow)
-and -0.18 V (fast, the plate reset itself).
+and -0.18 V (fast, the plate reset itself); after section 1.47 the
+sign-off run at 30aa7b3 gives -0.14, -0.12 and -0.17 V.
 
 1.45 The reference output collapsed when S1 opened
 --------------------------------------------------
@@ -398,28 +399,34 @@ iref output rose to 3.8 V, its 64 mirror units left saturation, and their
 gate charge kicked the mirror gate line shared by every bias output of
 iref_source (ib_sub into ref, ib_dac, ib_cas, ib_sense). A switch S1_steer
 on s1_b now steers the charge current to vss whenever S1 is open, so the
-output branch never leaves saturation. dac_settle_lsb at tt went from 1.65
-to 0.98 LSB. The charge current now flows all the time, which costs about
+output branch never leaves saturation. It is weak (L 20 um): with W 1 um,
+L 0.5 um the frontend bench's overlapping S1 edges discharged the top plate
+through S1 and the steering switch, sense went negative, S5 conducted and
+the held split read 294 LSB. Together with the L 4 um cascodes of section
+1.46, dac_settle_lsb at tt went from 1.65 to 0.98 LSB. The charge current now flows all the time, which costs about
 0.23 uW from vhv: the power bench gives 1.82 uW at tt against 1.59 uW.
-Buffering the copies' cascode gate, decoupling ib_cas with 5 pF and
-buffering the clamp and dump copies of ref changed nothing, which is how
-those paths were ruled out.
+Diagnostic copies of the deck, outside the design, with ideal buffers on
+the copies' cascode gate and on the clamp and dump copies of ref, or 5 pF on
+ib_cas, changed nothing, which is how those paths were ruled out.
 
 1.46 x's swing charges the bit lines
 ------------------------------------
 
-What is left of dac_settle_lsb comes from x's swing: with a bit steered to
-x its tail follows x, and the bit line below the cascode moves by about
-2 mV when x rises by 0.45 V (a cascode gain of about 200). The charge that
-moves the bit line's capacitance flows through the cascode and shows as a
-trial-current error of up to 1 LSB averaged over the window; the DC part is
-only 0.035 LSB. Longer cascodes (L 4 um, with MCR and MCB at the same length
-so the bit lines keep their level) brought the 5 pF case from 1.65 to
-0.25 LSB together with section 1.45, but the 1.5 and 20 pF cases, where x
-runs to its clamps, stay at 0.88 and 0.98 LSB. An LVT upper clamp (x held
-below 0.76 V) made the error negative in the MSB window. A gate drive that
-makes the steering switches a second cascode, with x's lower clamp raised
-to keep them in saturation, is the next step. Open.
+What is left of dac_settle_lsb comes from x's swing: with a bit steered to x
+its tail follows x, and the bit line below the cascode moves by about 2 mV
+when x rises by 0.45 V (a cascode gain of about 200). The charge that moves
+the bit line's capacitance flows through the cascode and shows as a trial-
+current error of up to 1 LSB averaged over the window; the DC part is only
+0.035 LSB. Longer cascodes (L 4 um, with MCR and MCB at the same length so
+the bit lines keep their level) brought the 5 pF case from 1.65 to 0.25 LSB
+together with section 1.45, but the 1.5 and 20 pF cases, where x runs to its
+clamps, stay at 0.73 and 0.98 LSB (sign-off run at 30aa7b3). An LVT upper
+clamp (x held below 0.76 V) made the error negative in the MSB window. A
+gate drive that makes the steering switches a second cascode, with x's lower
+clamp raised to keep them in saturation, is the next step. Ideal-source
+diagnostics of that drive (d lines at 0.8 and 0.95 V, in a scratch deck)
+brought the 20 pF case to 0.33 LSB but made the 1.5 pF case worse, because x
+falls to 0.36 V there and the switch leaves saturation. Open.
 
 
 1.47 iref_source's cascode gate diodes above threshold
