@@ -415,18 +415,19 @@ ib_cas, changed nothing, which is how those paths were ruled out.
 What is left of dac_settle_lsb comes from x's swing: with a bit steered to x
 its tail follows x, and the bit line below the cascode moves by about 2 mV
 when x rises by 0.45 V (a cascode gain of about 200). The charge that moves
-the bit line's capacitance flows through the cascode and shows as a trial-
-current error of up to 1 LSB averaged over the window; the DC part is only
-0.035 LSB. Longer cascodes (L 4 um, with MCR and MCB at the same length so
-the bit lines keep their level) brought the 5 pF case from 1.65 to 0.25 LSB
-together with section 1.45, but the 1.5 and 20 pF cases, where x runs to its
-clamps, stay at 0.73 and 0.98 LSB (sign-off run at 30aa7b3). An LVT upper
-clamp (x held below 0.76 V) made the error negative in the MSB window. A
-gate drive that makes the steering switches a second cascode, with x's lower
-clamp raised to keep them in saturation, is the next step. Ideal-source
-diagnostics of that drive (d lines at 0.8 and 0.95 V, in a scratch deck)
-brought the 20 pF case to 0.33 LSB but made the 1.5 pF case worse, because x
-falls to 0.36 V there and the switch leaves saturation. Open.
+the bit line's capacitance flows through the cascode and shows as a
+trial-current error of up to 1 LSB averaged over the window; the DC part is
+only 0.035 LSB. Longer cascodes (L 4 um, with MCR and MCB at the same length
+so the bit lines keep their level) brought the 5 pF case from 1.65 to 0.25
+LSB together with section 1.45, but the 1.5 and 20 pF cases, where x runs to
+its clamps, stay at 0.73 and 0.98 LSB (sign-off run at 30aa7b3). An LVT
+upper clamp (x held below 0.76 V) made the error negative in the MSB window.
+A gate drive that makes the steering switches a second cascode, with x's
+lower clamp raised to keep them in saturation, is the next step.
+Ideal-source diagnostics of that drive (d lines at 0.8 and 0.95 V, in a
+scratch deck) brought the 20 pF case to 0.33 LSB but made the 1.5 pF case
+worse, because x falls to 0.36 V there and the switch leaves saturation.
+Open.
 
 
 1.47 iref_source's cascode gate diodes above threshold
