@@ -5,7 +5,8 @@
 # Usage: python3 tools/readme_results.py CLONE COMMIT
 # CLONE is a clone in which `make check` ran; the figures are read from its
 # build/signoff/rangecdc and build/signoff/dac_array folders. The script fills
-# the @@RESULTS@@, @@SETTLE@@ and @@CONV@@ marks of this repository's README.md.
+# section 2 and the figures of the open items in this repository's README.md,
+# and can run again on its own output.
 import collections
 import csv
 import json
@@ -62,8 +63,17 @@ settle=", ".join(g("dac_settle",c) for c in ("tt","slow","fast"))
 conv=max(float(v["conversion_error"][c]) for c in ("tt","slow","fast"))
 p=os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),"README.md")
 t=open(p).read()
-for mark in ("@@RESULTS@@","@@SETTLE@@","@@CONV@@"):
-    if mark not in t:
-        sys.exit(f"README.md has no {mark}")
-t=t.replace("@@RESULTS@@","\n".join(out)).replace("@@SETTLE@@",settle).replace("@@CONV@@","{:.2f}".format(conv))
+
+
+def replace_once(text, pattern, value, what):
+    """Replace the one match of pattern, so the script can run again."""
+    found = re.findall(pattern, text, flags=re.S)
+    if len(found) != 1:
+        sys.exit(f"README.md: expected one {what}, found {len(found)}")
+    return re.sub(pattern, lambda _: value, text, flags=re.S)
+
+
+t=replace_once(t, r"## 2 Results\n.*?(?=\n## 3 Operation)", "\n".join(out) + "\n", "results section")
+t=replace_once(t, r"is [0-9.]+, [0-9.]+, [0-9.]+ LSB \(tt, slow, fast\)", f"is {settle} LSB (tt, slow, fast)", "settling sentence")
+t=replace_once(t, r"The conversion error itself is at most [0-9.]+ LSB\.", "The conversion error itself is at most {:.2f} LSB.".format(conv), "conversion sentence")
 open(p,"w").write(t)
