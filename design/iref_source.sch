@@ -68,7 +68,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
 W=256
-L=4
+L=2
 nf=32
 ad=37.12
 as=39.44
@@ -78,7 +78,7 @@ C {lab_pin.sym} 1580 30 0 1 {name=l13 sig_type=std_logic lab=iref_out}
 C {lab_pin.sym} 1540 0 0 0 {name=l14 sig_type=std_logic lab=pcas_out}
 C {lab_pin.sym} 1580 -30 0 1 {name=l15 sig_type=std_logic lab=out_mid}
 C {lab_pin.sym} 1580 0 0 1 {name=l16 sig_type=std_logic lab=out_mid}
-T {own well, no body effect; L 4 um: the output steps between top and vss at every S1 edge} 1620 40 0 0 0.25 0.25 {}
+T {own well, no body effect; L 2 um: 0.24 V or more below threshold, so the units keep 0.16 V or more; its drain-gate overlap carries the top plate ramp into pcas_out} 1620 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 0 0 0 {name=MU_sense[29:0]
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -339,34 +339,34 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 780 0 0 {name=MP_pcas_out
 model=pfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=0.42
-L=20
+W=3
+L=10
 nf=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42}
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58}
 C {lab_pin.sym} 1060 810 0 1 {name=l81 sig_type=std_logic lab=pcas_out}
 C {lab_pin.sym} 1020 780 0 0 {name=l82 sig_type=std_logic lab=pcas_out}
 C {lab_pin.sym} 1060 750 0 1 {name=l83 sig_type=std_logic lab=vhv}
 C {lab_pin.sym} 1060 780 0 1 {name=l84 sig_type=std_logic lab=vhv}
-T {output gate diode} 1100 820 0 0 0.25 0.25 {}
+T {output gate diode, W 3 um L 10 um: 36 mV or more below threshold at twice the sink current} 1100 820 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 780 0 0 {name=MN_sink_out
 model=nfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=1
+W=2
 L=4
 nf=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58}
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58}
 C {lab_pin.sym} 1580 750 0 1 {name=l85 sig_type=std_logic lab=pcas_out}
 C {lab_pin.sym} 1540 780 0 0 {name=l86 sig_type=std_logic lab=sink_gate}
 C {lab_pin.sym} 1580 810 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 780 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {sinks the output gate diode at the sink diode's current: the output units need the drain voltage} 1620 820 0 0 0.25 0.25 {}
+T {twice the sink diode, 5.7 nA: pcas_out must come back after the top plate's ramp pushed it up through MC_out's overlap; at 0.7 of the sink current and MC_out twice as wide it was still 50 mV high in the MSB window (1.5 pF, slow)} 1620 820 0 0 0.25 0.25 {}
 C {capa.sym} 2080 780 0 0 {name=Cw_gate
 value=60f
 format="@name @pinlist @value"}

@@ -63,17 +63,17 @@ takes no vhv.
      - passives low
    * - iref
      - compliance headroom, mV (350)
-     - 190
-     - 170
-     - 160
      - 200
-     - 170
-     - 170
+     - 190
+     - 200
+     - 200
+     - 190
+     - 190
    * - frontend
      - split error, LSB (1.5)
      - 0.66
      - 0.66
-     - 1.29
+     - 1.28
      - 0.85
      - 0.60
      - 0.62
@@ -151,10 +151,12 @@ node was raised from 1.46 to 1.92 pF (rangecdc Design Notes, section 1.41).
 Every other block held its row at every crossing.
 
 The iref, frontend, mirrors, dac and dacbias rows were run again after the
-changes of sections 1.43 to 1.47 (the cascode on the PMOS return's copy,
-the single warm-up switch, the steered charge current, the L 4 um bit
-cascodes and the bias side of iref_source), on the schematics of commit
-30aa7b3, and the table gives those figures. The loop margin at fast, 0 C is
+changes of sections 1.43 to 1.47 and 1.49 (the cascode on the PMOS return's
+copy, the single warm-up switch, the steered charge current, the L 4 um bit
+cascodes and both cascode gate diodes of iref_source), on the schematics of
+the commit that brought section 1.49, and the table gives those figures.
+Against the run at commit 30aa7b3 only the iref headroom (up by 10 to 40 mV)
+and one frontend figure (1.29 to 1.28 LSB) changed. The loop margin at fast, 0 C is
 now 49.9 degrees, lower than the 54.5 degrees after the first fix, mostly
 from the longer bit and reference cascodes. The comparator_block, drivers
 and dacweights rows are from the first pass; their benches hold none of the

@@ -427,7 +427,9 @@ lower clamp raised to keep them in saturation, is the next step.
 Ideal-source diagnostics of that drive (d lines at 0.8 and 0.95 V, in a
 scratch deck) brought the 20 pF case to 0.33 LSB but made the 1.5 pF case
 worse, because x falls to 0.36 V there and the switch leaves saturation.
-Open.
+With the attempts of sections 1.28 to 1.32, 1.45 and 1.49 the row stays
+unmet and is listed as out of reach until the whole specification is built;
+the switch-as-cascode drive has not been tried in the design.
 
 
 1.47 iref_source's cascode gate diodes above threshold
@@ -446,8 +448,8 @@ MC_out) passed the whole sign-off run but left the output units with less
 drain voltage, and the output's step from the top plate's level to vss at
 each S1 edge kicked the shared mirror gate again: dac_settle_lsb at 1.5 pF
 went from 0.69 to 1.61 LSB (tt) and from 0.58 to 1.74 LSB (slow). The
-output branch is back as it was, and MP_pcas_out stays 41 mV above
-threshold (listed as pending).
+output branch went back as it was, with MP_pcas_out 41 mV above
+threshold; section 1.49 has the fix.
 
 1.48 The last settling window missed at the slow corner
 --------------------------------------------------------
@@ -457,3 +459,30 @@ code": the last window of the second conversion closes at the same clock
 edge that raises valid, and its end fell one time step after the edge. A
 window now belongs to the conversion in which it opens, and a test shifts
 the comparator reset after valid by 0.3 and 1 us.
+
+1.49 The output cascode's gate diode in subthreshold
+----------------------------------------------------
+
+Why the first attempt of section 1.47 failed on the output branch: MC_out's
+drain is the top plate while S1 is closed, and its ramp (about 2.5 V in 100
+us at 1.5 pF) pushes charge through MC_out's drain-gate overlap into
+pcas_out. Only the diode's sink pulls pcas_out back down, so a smaller sink
+current leaves pcas_out high into the MSB window. Saving pcas_out in a
+scratch copy of the 1.5 pF convert case at slow: 12 mV high in the MSB
+window as it was, 50 mV with 0.7 of the sink current and MC_out twice as
+wide, and the DAC reference 0.19 and 0.30 mV off there (trial-current error
+-0.65 and -0.89 LSB). A 1 pF capacitor from pcas_out to vhv made it -1.07
+LSB.
+
+Fix: the diode is wide instead of starved. MP_pcas_out is W 3 um, L 10 um
+at twice the sink diode's current (MN_sink_out W 2 um, 5.7 nA), 37 to 40 mV
+below threshold at tt, slow, fast and the crossings ss 70 C and ff 0 C.
+MC_out is L 2 um at the same width (a quarter of the area), 0.24 V or more
+below threshold, so the units keep 164 mV (slow) to 216 mV (fast) of drain
+voltage, more than the 134 to 213 mV they had. In the same scratch case
+pcas_out is 20 mV high in the MSB window and the error is -0.60 LSB. The
+sign-off benches, one corner each: dac_settle_lsb 0.68 and 0.97 LSB at 1.5
+and 20 pF (tt), 0.62 at 1.5 pF and 0.67 worst (slow), iref compliance headroom
+190 / 180 / 210 mV, frontend split 0.65 LSB (tt), power 1.83 uW (tt,
+against 1.81).
+

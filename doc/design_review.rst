@@ -109,8 +109,8 @@ the fix taken and the run that covers it.
        open, and the bit cascodes are L 4 um.
      - convert bench, dac_settle_lsb at every corner (row dac_settle):
        still unmet at 0.98, 0.67 and 1.69 LSB (tt, slow, fast) from x's
-       swing through the bit cascodes, listed as pending with its
-       attempts; dacbias bench with the real sc_interface copies on ref
+       swing through the bit cascodes, listed as pending, out of reach
+       after its recorded attempts; dacbias bench with the real sc_interface copies on ref
        and x loaded by the inversion mirror and the comparator.
    * - R4
      - x swings from 0.17 to 1.75 V while integrating, the bit cascodes
