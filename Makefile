@@ -49,7 +49,7 @@ build/layout/dac_array.mag: layout/dac_array.tcl
 # ----------------------------------------------------------------------------
 LOGIC = logic/sar_logic.sv logic/sar_cosim.sv
 
-.PHONY: cosim logic-check
+.PHONY: cosim logic-bench logic-check
 cosim: build/cosim/sar_cosim.so
 
 # vlnggen names its library after the first source ending in .v, so the
@@ -62,13 +62,32 @@ build/cosim/sar_cosim.so: $(LOGIC)
 	    sar_cosim.v ../../logic/sar_logic.sv > vlnggen.log 2>&1
 	@test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
 
-build/logic/tb_sar_logic: logic/tb_sar_logic.sv logic/sar_logic.sv
+STIMULUS = build/logic/sar_stimulus.txt
+
+$(STIMULUS): rangecdc/sar_stimulus.py rangecdc/model.py rangecdc/codes.py
+	@mkdir -p build/logic
+	$(PYTHON) -m rangecdc.sar_stimulus $@
+
+build/logic/%: logic/%.sv logic/sar_logic.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -o $@ $^
 
-logic-check: build/logic/tb_sar_logic
-	vvp -n $< | tee build/logic/tb_sar_logic.log
-	@grep -q '^logic.failures = 0$$' build/logic/tb_sar_logic.log
+# Both runs print their figures before the exit status is judged, and a
+# missing figure line fails the target.
+logic-bench: $(STIMULUS) build/logic/tb_sar_logic build/logic/tb_sar_reset
+	@status=0; \
+	vvp -n build/logic/tb_sar_logic +stimulus=$(STIMULUS) > build/logic/tb_sar_logic.log 2>&1 || status=1; \
+	vvp -n build/logic/tb_sar_reset > build/logic/tb_sar_reset.log 2>&1 || status=1; \
+	cat build/logic/tb_sar_logic.log build/logic/tb_sar_reset.log; \
+	for figure in failures conversions unknown_outputs; do \
+	    grep -q "^$$figure = [0-9]*$$" build/logic/tb_sar_*.log \
+	        || { echo "no $$figure printed"; status=1; }; \
+	done; \
+	exit $$status
+
+logic-check: logic-bench
+	@grep -q '^failures = 0$$' build/logic/tb_sar_logic.log
+	@grep -q '^unknown_outputs = 0$$' build/logic/tb_sar_reset.log
 
 # ----------------------------------------------------------------------------
 # Demo and checks

@@ -457,3 +457,37 @@ code": the last window of the second conversion closes at the same clock
 edge that raises valid, and its end fell one time step after the edge. A
 window now belongs to the conversion in which it opens, and a test shifts
 the comparator reset after valid by 0.3 and 1 us.
+
+1.49 The logic bench printed no figure for signoff
+---------------------------------------------------
+
+The first run of the logic bench under signoff measured neither row: the
+testbenches printed "logic.failures = 0", and a command bench's lines are
+read under the bench's own name, so signoff looked for "failures = 0". Both
+testbenches now print bare names (failures, conversions, unknown_outputs).
+
+1.50 A complete stimulus read as text after its end line
+---------------------------------------------------------
+
+tb_sar_logic rejected the stimulus that rangecdc.sar_stimulus wrote. At the
+end of a file that ends in a newline, Icarus's $fscanf returns 0 and not -1,
+and the reader took any value other than -1 for more text. Only a positive
+item count after the end line is now a fault.
+
+1.51 An unknown code in the stimulus was accepted
+-------------------------------------------------
+
+$fscanf reads "x" under %d as an unknown integer, and every comparison of it
+is unknown and so not true. A code field of "x" passed the range and
+agreement checks, and the count in the header could be "x" in the same way.
+Every integer and bit field that is read is now tested with $isunknown.
+
+1.52 Code and valid unknown while reset was asserted
+----------------------------------------------------
+
+With rst_n declared low at time zero, the reset test counted code and valid
+unknown until the first rising clock edge (nine outputs in each sample).
+Both registers reset on the falling edge of rst_n, and a variable that starts
+low gives Icarus no such edge. The flip-flops that synthesis maps them to
+reset on the level of rst_n, so the test now drives rst_n from unknown to low
+at 1 ns, as a power-on reset does, and counts from then on.
