@@ -49,7 +49,7 @@ build/layout/dac_array.mag: layout/dac_array.tcl
 # ----------------------------------------------------------------------------
 LOGIC = logic/sar_logic.sv logic/sar_cosim.sv
 
-.PHONY: cosim logic-check
+.PHONY: cosim logic-check flow
 cosim: build/cosim/sar_cosim.so
 
 # vlnggen names its library after the first source ending in .v, so the
@@ -69,6 +69,10 @@ build/logic/tb_sar_logic: logic/tb_sar_logic.sv logic/sar_logic.sv
 logic-check: build/logic/tb_sar_logic
 	vvp -n $< | tee build/logic/tb_sar_logic.log
 	@grep -q '^logic.failures = 0$$' build/logic/tb_sar_logic.log
+
+# sky130hd OpenROAD flow into build/flow, with its slack and routing figures
+flow:
+	flow/run_flow.sh
 
 # ----------------------------------------------------------------------------
 # Demo and checks

@@ -457,3 +457,23 @@ code": the last window of the second conversion closes at the same clock
 edge that raises valid, and its end fell one time step after the edge. A
 window now belongs to the conversion in which it opens, and a test shifts
 the comparator reset after valid by 0.3 and 1 us.
+
+1.49 The flow's slack failed its own sum
+----------------------------------------
+
+The first run of the flow bench stopped with "slack 29997.3184 against
+29997.3203": the script checks each path's slack against the required and
+arrival times printed above it, and the worst setup path of the SAR logic
+ends near 80 us. OpenSTA keeps times in single precision, so there a printed
+sum is good to only a few ps. The tolerance is now the report's rounding
+plus 2.4e-7 of the two times, which is still far tighter than a factor of 2
+or a swapped sign.
+
+1.50 A slack report cut after a whole path still gave a figure
+--------------------------------------------------------------
+
+A test that cut the last path from the corner slack report expected a
+failure and got a slack instead. The fast corner's setup paths then held
+only the asynchronous group, whose slack (29999.54 ns) is larger than that
+of the cut clk group (29999.00 ns). Every corner must now report the same
+path groups for setup and for hold, or the bench fails.
