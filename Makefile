@@ -49,7 +49,7 @@ build/layout/dac_array.mag: layout/dac_array.tcl
 # ----------------------------------------------------------------------------
 LOGIC = logic/sar_logic.sv logic/sar_cosim.sv
 
-.PHONY: cosim logic-bench logic-check
+.PHONY: cosim logic-bench logic-check flow
 cosim: build/cosim/sar_cosim.so
 
 # vlnggen names its library after the first source ending in .v, so the
@@ -88,6 +88,10 @@ logic-bench: $(STIMULUS) build/logic/tb_sar_logic build/logic/tb_sar_reset
 logic-check: logic-bench
 	@grep -q '^failures = 0$$' build/logic/tb_sar_logic.log
 	@grep -q '^unknown_outputs = 0$$' build/logic/tb_sar_reset.log
+
+# sky130hd OpenROAD flow into build/flow, with its slack and routing figures
+flow:
+	flow/run_flow.sh
 
 # ----------------------------------------------------------------------------
 # Demo and checks

@@ -519,3 +519,23 @@ Both registers reset on the falling edge of rst_n, and a variable that starts
 low gives Icarus no such edge. The flip-flops that synthesis maps them to
 reset on the level of rst_n, so the test now drives rst_n from unknown to low
 at 1 ns, as a power-on reset does, and counts from then on.
+
+1.54 The flow's slack failed its own sum
+----------------------------------------
+
+The first run of the flow bench stopped with "slack 29997.3184 against
+29997.3203": the script checks each path's slack against the required and
+arrival times printed above it, and the worst setup path of the SAR logic
+ends near 80 us. OpenSTA keeps times in single precision, so there a printed
+sum is good to only a few ps. The tolerance is now the report's rounding
+plus 2.4e-7 of the two times, which is still far tighter than a factor of 2
+or a swapped sign.
+
+1.55 A slack report cut after a whole path still gave a figure
+--------------------------------------------------------------
+
+A test that cut the last path from the corner slack report expected a
+failure and got a slack instead. The fast corner's setup paths then held
+only the asynchronous group, whose slack (29999.54 ns) is larger than that
+of the cut clk group (29999.00 ns). Every corner must now report the same
+path groups for setup and for hold, or the bench fails.
