@@ -23,6 +23,9 @@ for r in csv.DictReader(open(f"{S}/values.csv")):
     else: v[r["row"]][w[0]]=r["value"]
 def g(row,c,fmt="{:.2f}"):
     x=v[row].get(c); return "" if x is None else fmt.format(float(x))
+def req(row,c,fmt):
+    if c not in v[row]: sys.exit(f"no figure of row {row} at {c}")
+    return g(row,c,fmt)
 def logv(bench,c,key):
     t=open(f"{S}/{bench}/{c}/command.log").read()
     return re.search(r"^%s = (\S+)"%re.escape(key),t,re.M).group(1)
@@ -55,10 +58,15 @@ rows=[
 ("DAC full-scale error (LSB, project)","1.0",*(g("dac_fullscale",c) for c in ("tt","slow","fast")),"dac"),
 ("Reference output compliance headroom below vhv (mV, project)","350",*(g("iref_compliance",c,"{:.0f}") for c in ("tt","slow","fast")),"iref"),
 ("DNL of the extracted DAC array's bit weights, worst of 20 mismatch draws (LSB)","0.75","","{:.3f}".format(max(dv["slow"])),"{:.3f}".format(max(dv["fast"])),"dacweights"),
+("SAR logic bench, failed checks over every code (cases)","0",req("logic_bench","tt","{:.0f}"),"","","logic"),
+("Outputs unknown after reset in Icarus","0",req("logic_reset","tt","{:.0f}"),"","","logic"),
+("Worst setup slack of the routed SAR logic, slow and fast Liberty, 5 % derate (ns)","at least 0",req("flow_setup_slack","tt","{:.0f}"),"","","flow"),
+("Worst hold slack of the routed SAR logic, slow and fast Liberty, 5 % derate (ns)","at least 0",req("flow_hold_slack","tt","{:.3f}"),"","","flow"),
+("Routing DRC violations of the SAR logic after detailed routing","0",req("flow_violations","tt","{:.0f}"),"","","flow"),
 ]
 out=["## 2 Results","",f"The figures below come from one whole `signoff run` of signoff/rangecdc.toml and signoff/dac_array.toml, as `make check` runs them, at commit {commit}, in ngspice 45. Every block is a transistor schematic with estimated wire loads except the DAC unit array, which is the netlist extracted from its drawn layout (parasitic capacitance only). The rows that the specification judges on the model are not built yet. The corners are tt (1.8 V, 5.0 V, 27 C), slow (ss, 1.62 V, 4.5 V, 0 C, res and cap high) and fast (ff, 1.98 V, 5.5 V, 70 C, res and cap low). Rows marked project are the project's own. tools/readme_results.py wrote the table from that run's values.","","| Figure | Limit | tt | slow | fast | Bench |","|---|---|---|---|---|---|"]
 for r in rows: out.append("| "+" | ".join(r)+" |")
-out+=["",f"Power is judged at typical alone, and mismatch rows at slow and fast. The comparator bench runs the real front end, DAC and drivers on x at 1.5 pF, sets the trial code to the held value and trims the net current to +0.5 and -0.5 LSB (about 40 pA). The drawn DAC array covers {area:.0f} um2. The block benches were also run at the crossings of the specified ranges (doc/corners.rst)."]
+out+=["",f"Power is judged at typical alone, and mismatch rows at slow and fast. The logic and flow rows are judged once, in the tt column; the flow times the cells at their own slow and fast Liberty corners. The comparator bench runs the real front end, DAC and drivers on x at 1.5 pF, sets the trial code to the held value and trims the net current to +0.5 and -0.5 LSB (about 40 pA). The drawn DAC array covers {area:.0f} um2. The block benches were also run at the crossings of the specified ranges (doc/corners.rst)."]
 settle=", ".join(g("dac_settle",c) for c in ("tt","slow","fast"))
 conv=max(float(v["conversion_error"][c]) for c in ("tt","slow","fast"))
 p=os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),"README.md")

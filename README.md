@@ -63,16 +63,18 @@ One conversion takes ten cycles of the 10 kHz clock: one charge cycle, eight bit
 
 ## 4 Tools and use
 
-The project needs the sign-off command `signoff`, which is installed on the build machine and judges every row. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with XSPICE d_cosim, xschem, Verilator (through ngspice's vlnggen), Icarus Verilog, the SKY130 kit under $PDK_ROOT, and Python 3 with numpy and pytest (requirements.txt).
+The project needs the sign-off command `signoff`, which is installed on the build machine and judges every row. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with XSPICE d_cosim, xschem, Verilator (through ngspice's vlnggen), Icarus Verilog, the SKY130 kit under $PDK_ROOT, the OpenROAD flow scripts under $FLOW_HOME with OpenROAD, Yosys (with its built-in read_slang) and KLayout, and Python 3 with numpy and pytest (requirements.txt).
 
 The commands below do all the set-up on a fresh machine.
 
 | Command | Action |
 |---|---|
 | `make demo` | builds the netlists and the logic, converts the three electrodes at typical and prints their codes |
+| `make logic-bench` | runs the SAR logic in Icarus against the model's comparator decisions for every code, and the reset test |
+| `make flow` | runs the SAR logic through the sky130hd OpenROAD flow into build/flow and prints its slack and routing figures |
 | `make check` | runs the tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `bash .ci/run` | installs what the checks use and runs `make check` |
 
 ## 5 Open items
 
-signoff/pending holds every row that is not met and every part not built yet. One project row is unmet after the attempts recorded in doc/design_notes.rst: the DAC's trial current, averaged over each integrate window, is 0.98, 0.67, 1.69 LSB (tt, slow, fast) off its settled value against 0.25 LSB, because x's swing moves the bit lines below the steered cascodes and the charge that moves them reaches x. The conversion error itself is at most 0.75 LSB. The converter model with its linearity and agreement benches, the logic's self-checking bench, reset test and OpenROAD flow, and the model and logic faults are not built yet.
+signoff/pending holds every row that is not met and every part not built yet. One project row is unmet after the attempts recorded in doc/design_notes.rst: the DAC's trial current, averaged over each integrate window, is 0.98, 0.67, 1.69 LSB (tt, slow, fast) off its settled value against 0.25 LSB, out of reach after those attempts and kept pending until the whole specification is built, because x's swing moves the bit lines below the steered cascodes and the charge that moves them reaches x. The conversion error itself is at most 0.75 LSB. The rest of the converter model (front end, DAC units, hold droop, injection and comparator noise, of which only the SAR part exists), its linearity and agreement benches, the circuit fault that must move a model figure, and the datasheet are not built yet.
