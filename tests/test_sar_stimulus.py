@@ -104,41 +104,36 @@ def damage_end_line(text):
     return text.replace("\nend\n", "\n")
 
 
-def damage_digit(text):
+def rewrite_line(text, index, rewrite):
     lines = text.splitlines()
-    level, bits, code = lines[100].split()
-    lines[100] = f"{level} {bits} {int(code) ^ 4}"
+    lines[index] = rewrite(*lines[index].split())
     return "\n".join(lines) + "\n"
+
+
+def damage_digit(text):
+    return rewrite_line(text, 100, lambda level, bits, code:
+                        f"{level} {bits} {int(code) ^ 4}")
 
 
 def damage_bit(text):
-    lines = text.splitlines()
-    level, bits, code = lines[200].split()
-    lines[200] = f"{level} {bits[:3]}x{bits[4:]} {code}"
-    return "\n".join(lines) + "\n"
+    return rewrite_line(text, 200, lambda level, bits, code:
+                        f"{level} {bits[:3]}x{bits[4:]} {code}")
 
 
 def damage_code(text):
-    lines = text.splitlines()
-    level, bits, code = lines[20].split()
-    lines[20] = f"{level} {bits} x"
-    return "\n".join(lines) + "\n"
+    return rewrite_line(text, 20, lambda level, bits, code:
+                        f"{level} {bits} x")
 
 
 def damage_level_digit(text):
-    lines = text.splitlines()
-    level, bits, code = lines[30].split()
-    lines[30] = f"x{level} {bits} {code}"
-    return "\n".join(lines) + "\n"
+    return rewrite_line(text, 30, lambda level, bits, code:
+                        f"x{level} {bits} {code}")
 
 
 def damage_decision_and_code(text):
     # consistent with each other, but not with the level
-    lines = text.splitlines()
-    level, bits, code = lines[150].split()
-    wrong = int(code) ^ 1
-    lines[150] = f"{level} {wrong:08b} {wrong}"
-    return "\n".join(lines) + "\n"
+    return rewrite_line(text, 150, lambda level, bits, code:
+                        f"{level} {int(code) ^ 1:08b} {int(code) ^ 1}")
 
 
 def damage_level(text):
