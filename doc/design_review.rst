@@ -108,7 +108,7 @@ the fix taken and the run that covers it.
        among them. The charge current is now steered to vss while S1 is
        open, and the bit cascodes are L 4 um.
      - convert bench, dac_settle_lsb at every corner (row dac_settle):
-       still unmet at 0.98, 0.67 and 1.69 LSB (tt, slow, fast) from x's
+       still unmet at 0.96, 0.67 and 1.69 LSB (tt, slow, fast, sign-off run at 5b04224) from x's
        swing through the bit cascodes, listed as pending, out of reach
        after its recorded attempts; dacbias bench with the real sc_interface copies on ref
        and x loaded by the inversion mirror and the comparator.

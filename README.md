@@ -32,7 +32,7 @@ design/cdc_core.spice wires the blocks by hand, and logic/sar_logic.sv sequences
 
 ## 2 Results
 
-The figures below come from one whole `signoff run` of signoff/rangecdc.toml and signoff/dac_array.toml, as `make check` runs them, at commit 30aa7b3, in ngspice 45. Every block is a transistor schematic with estimated wire loads except the DAC unit array, which is the netlist extracted from its drawn layout (parasitic capacitance only). The rows that the specification judges on the model are not built yet. The corners are tt (1.8 V, 5.0 V, 27 C), slow (ss, 1.62 V, 4.5 V, 0 C, res and cap high) and fast (ff, 1.98 V, 5.5 V, 70 C, res and cap low). Rows marked project are the project's own. tools/readme_results.py wrote the table from that run's values.
+The figures below come from one whole `signoff run` of signoff/rangecdc.toml and signoff/dac_array.toml, as `make check` runs them, at commit 5b04224, in ngspice 45. Every block is a transistor schematic with estimated wire loads except the DAC unit array, which is the netlist extracted from its drawn layout (parasitic capacitance only). The rows that the specification judges on the model are not built yet. The corners are tt (1.8 V, 5.0 V, 27 C), slow (ss, 1.62 V, 4.5 V, 0 C, res and cap high) and fast (ff, 1.98 V, 5.5 V, 70 C, res and cap low). Rows marked project are the project's own. tools/readme_results.py wrote the table from that run's values.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -41,21 +41,26 @@ The figures below come from one whole `signoff run` of signoff/rangecdc.toml and
 | Equation (5) with the corner's Cr at 1.5, 5 and 20 pF |  | 51.2, 170.7, 231.6 | 36.6, 162.0, 228.7 | 66.4, 179.2, 234.4 | convert |
 | Conversion error either side of the carries into 64, 128, 160 and 192 (LSB, project) | 4 | 0.80 | 0.80 | 0.80 | carries |
 | Sampling edges with comp between 10 and 90 % of vdd (project) | 0 | 0 | 0 | 0 | convert |
-| Trial-current error in the integrate windows against the settled DAC (LSB, project, unmet) | 0.25 | 0.98 | 0.67 | 1.69 | convert |
+| Trial-current error in the integrate windows against the settled DAC (LSB, project, unmet) | 0.25 | 0.96 | 0.67 | 1.69 | convert |
 | Drift of the held difference, worst of 1.5 and 20 pF (LSB) | 2 | 0.020 | 0.018 | 0.283 | hold |
-| Lowest sc_interface node from the first conversion on (V, project) | at least -0.2 | -0.142 | -0.116 | -0.173 | hold |
-| Comparator resolve time at +0.5 and -0.5 LSB, from the start of the bit cycle (us) | 100 | 69.4 | 67.5 | 77.7 | comparator |
+| Lowest sc_interface node from the first conversion on (V, project) | at least -0.2 | -0.141 | -0.115 | -0.173 | hold |
+| Comparator resolve time at +0.5 and -0.5 LSB, from the start of the bit cycle (us) | 100 | 69.4 | 67.5 | 77.3 | comparator |
 | Comparator block resolve time, worst of 20 mismatch draws (us, project) | 100 |  | 69.42 | 84.57 | comparator_block |
 | Phase margin of the DAC reference loop (deg) | at least 45 | 54.9 | 57.1 | 53.5 | dacbias |
-| Total power at Cs = 20 pF, both supplies and the reference branch (uW) | 2.0 | 1.82 |  |  | power |
+| Total power at Cs = 20 pF, both supplies and the reference branch (uW) | 2.0 | 1.83 |  |  | power |
 | Code shift at 5 pF, vhv from 4.5 to 5.5 V (LSB, stretch) | 1 | 0 | 0 | 0 | supply |
 | Bend from the reference copies, 32 abs(c - d), worst of 20 mismatch draws (LSB, project) | 0.6 |  | 0.45 | 0.40 | mirrors |
-| Held split of the front end at 1.5 and 20 pF (LSB, project) | 1.5 | 0.65 | 1.26 | 0.83 | frontend |
+| Held split of the front end at 1.5 and 20 pF (LSB, project) | 1.5 | 0.65 | 1.25 | 0.83 | frontend |
 | DAC full-scale error (LSB, project) | 1.0 | 0.06 | 0.28 | 0.15 | dac |
-| Reference output compliance headroom below vhv (mV, project) | 350 | 170 | 150 | 210 | iref |
+| Reference output compliance headroom below vhv (mV, project) | 350 | 190 | 180 | 210 | iref |
 | DNL of the extracted DAC array's bit weights, worst of 20 mismatch draws (LSB) | 0.75 |  | 0.617 | 0.483 | dacweights |
+| SAR logic bench, failed checks over every code (cases) | 0 | 0 |  |  | logic |
+| Outputs unknown after reset in Icarus | 0 | 0 |  |  | logic |
+| Worst setup slack of the routed SAR logic, slow and fast Liberty, 5 % derate (ns) | at least 0 | 29997 |  |  | flow |
+| Worst hold slack of the routed SAR logic, slow and fast Liberty, 5 % derate (ns) | at least 0 | 0.125 |  |  | flow |
+| Routing DRC violations of the SAR logic after detailed routing | 0 | 0 |  |  | flow |
 
-Power is judged at typical alone, and mismatch rows at slow and fast. The comparator bench runs the real front end, DAC and drivers on x at 1.5 pF, sets the trial code to the held value and trims the net current to +0.5 and -0.5 LSB (about 40 pA). The drawn DAC array covers 71524 um2. The block benches were also run at the crossings of the specified ranges (doc/corners.rst).
+Power is judged at typical alone, and mismatch rows at slow and fast. The logic and flow rows are judged once, in the tt column; the flow times the cells at their own slow and fast Liberty corners. The comparator bench runs the real front end, DAC and drivers on x at 1.5 pF, sets the trial code to the held value and trims the net current to +0.5 and -0.5 LSB (about 40 pA). The drawn DAC array covers 71524 um2. The block benches were also run at the crossings of the specified ranges (doc/corners.rst).
 
 ## 3 Operation
 
@@ -77,4 +82,4 @@ The commands below do all the set-up on a fresh machine.
 
 ## 5 Open items
 
-signoff/pending holds every row that is not met and every part not built yet. One project row is unmet after the attempts recorded in doc/design_notes.rst: the DAC's trial current, averaged over each integrate window, is 0.98, 0.67, 1.69 LSB (tt, slow, fast) off its settled value against 0.25 LSB, out of reach after those attempts and kept pending until the whole specification is built, because x's swing moves the bit lines below the steered cascodes and the charge that moves them reaches x. The conversion error itself is at most 0.75 LSB. The rest of the converter model (front end, DAC units, hold droop, injection and comparator noise, of which only the SAR part exists), its linearity and agreement benches, the circuit fault that must move a model figure, and the datasheet are not built yet.
+signoff/pending holds every row that is not met and every part not built yet. One project row is unmet after the attempts recorded in doc/design_notes.rst: the DAC's trial current, averaged over each integrate window, is 0.96, 0.67, 1.69 LSB (tt, slow, fast) off its settled value against 0.25 LSB, out of reach after those attempts and kept pending until the whole specification is built, because x's swing moves the bit lines below the steered cascodes and the charge that moves them reaches x. The conversion error itself is at most 0.75 LSB. The rest of the converter model (front end, DAC units, hold droop, injection and comparator noise, of which only the SAR part exists), its linearity and agreement benches, the circuit fault that must move a model figure, and the datasheet are not built yet.
