@@ -100,6 +100,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 demo: build
 	signoff sim signoff/rangecdc.toml convert --corner tt
+	@$(PYTHON) -m rangecdc.demo_table build/signoff/rangecdc.sim.convert/spec/convert/tt
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,390 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  rangecdc capacitance-to-digital converter datasheet
+.. ----------------------------------------------------------------------------
+
+====================================================
+rangecdc 8-bit Capacitance-to-Digital Converter
+====================================================
+
+rangecdc converts the capacitance of one electrowetting (EWOD) electrode,
+1.5 to 20 pF, into an 8-bit code at 1 kS/s on SKY130. A switched-capacitor
+front end charges the electrode Cs and a 1 pF MIM reference capacitor Cr
+in parallel from a 51.2 nA reference current and holds the two displacement
+currents on gate capacitance. A differential current-mode SAR ADC then
+resolves their difference in eight bit cycles. Every device is biased in
+subthreshold, and the code follows
+
+    code = 256 (Cs - Cr) / (Cs + Cr)
+
+(equation (5) of the published design, "A 0.8 uW 8-bit 1.5~20-pF-Input-Range
+Capacitance-to-Digital Converter for Lab-on-Chip Digital Microfluidics
+Systems"). The DAC's unit current is taken from copies of the two held
+currents, so the code depends only on Cs/Cr.
+
+This edition covers the transistor-level figures. The converter model, and
+with it the DNL, INL, ENOB, the model's agreement with the transistors, the
+transfer curve and the untrimmed error with mismatch, is not built yet, and
+those entries say so.
+
+1 Features
+==========
+
+- 1.5 to 20 pF electrode range, 8-bit code, 1 kS/s from a 10 kHz clock
+- 1.83 uW at Cs = 20 pF (typical, both supplies and the reference branch)
+- ratiometric transfer, no trim
+- 5 V top-plate switches and reference source, 1.8 V current-mode SAR ADC
+- DAC unit array drawn in common-centroid order with a dummy ring
+- valid after a reset of two clock cycles and five warm-up cycles
+
+2 Block Diagram
+===============
+
+The blocks and their supplies are shown below. The SAR logic is synthesisable
+SystemVerilog; every other block is a transistor schematic.
+
+.. code-block:: text
+
+    vhv -- iref_source --> S1 --> top --+-- Cs -- sense --> M1a --|S5|-- M1b, M1c --> inversion_mirror --> x
+                                        +-- Cr ----------> M2a --|S6|-- M2b, M2c ----------------------> x
+                    M1c + M2c - Ib --> dac_steer (8:1 return, beta helper) --> dac_array --> x
+                                                                   x --> comparator --> comp
+    clk, rst_n --> sar_logic --> drivers --> S1..S6, DAC trial bits, comparator reset
+
+3 Pins
+======
+
+The converter's pins are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 54
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - vhv
+     - supply
+     - 5 V
+     - reference source, top-plate switches and their level shifters
+   * - vdd
+     - supply
+     - 1.8 V
+     - front-end copies, DAC, comparator, drivers and logic
+   * - vss
+     - supply
+     - 0 V
+     - common ground
+   * - iref_in
+     - input
+     - 5 V
+     - 51.2 nA reference current, drawn out of the pin to vss
+   * - top
+     - analog
+     - 5 V
+     - electrode top plate, driven by the charge current
+   * - sense
+     - analog
+     - 1.8 V
+     - electrode bottom plate, into the sense diode
+   * - clk
+     - input
+     - 1.8 V
+     - 10 kHz conversion clock
+   * - rst_n
+     - input
+     - 1.8 V
+     - reset, asserted low
+   * - code[7:0]
+     - output
+     - 1.8 V
+     - last code, held until the next conversion ends
+   * - valid
+     - output
+     - 1.8 V
+     - high for one clock cycle when a new code is registered
+
+4 Conversion Sequence
+=====================
+
+One conversion takes ten clock cycles. In the charge cycle S1 connects the
+reference output to the top plate, which ramps for 100 us (to about 2.5 V at
+1.5 pF), and S5 and S6 track the diode currents in its second half. In each
+of the eight bit cycles the comparator is reset while clk is high and
+integrates the net current at x while clk is low; comp is registered at the
+next rising edge. The plate-reset cycle discharges both plates and raises
+valid with the new code. After rst_n rises the logic runs five warm-up
+cycles, in which the DAC reference loop settles on a warm-up current, so the
+first conversion is valid. While S1 is open the charge current is steered to
+vss, so the reference source never leaves saturation.
+
+The plot below shows the second conversion of a 5 pF electrode at typical,
+from the schematics with the extracted DAC array (sign-off run at commit
+5b04224, drawn by tools/plots.py).
+
+.. image:: conversion_waveform.png
+   :width: 90 %
+
+5 Operating Conditions
+======================
+
+The converter is specified over the conditions in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - vdd (V)
+     - 1.62
+     - 1.8
+     - 1.98
+   * - vhv (V)
+     - 4.5
+     - 5.0
+     - 5.5
+   * - Temperature (C)
+     - 0
+     - 27
+     - 70
+   * - Electrode Cs (pF)
+     - 1.5
+     -
+     - 20
+   * - Reference current (nA)
+     -
+     - 51.2
+     -
+   * - Clock (kHz)
+     -
+     - 10
+     -
+
+The sign-off corners pair slow transistors (ss) with 1.62 V, 4.5 V, 0 C and
+high resistors and capacitors, and fast transistors (ff) with 1.98 V, 5.5 V,
+70 C and low resistors and capacitors. The block benches were also run at the
+crossings of these ranges (rangecdc Corner Crossings, section 2).
+
+6 Performance
+=============
+
+The table below gives the figures of one whole sign-off run at commit
+5b04224 in ngspice 45. Every block is simulated from its transistor
+schematic with estimated wire loads, except the DAC unit array, which is the
+netlist extracted from its drawn layout. Rows marked project are the
+project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 12 11 11 11 11
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+   * - Conversion error at 1.5, 5 and 20 pF, two conversions each (LSB)
+     - 4
+     - 0.67
+     - 0.75
+     - 0.36
+     - schematic, extracted DAC
+   * - Codes at 1.5, 5 and 20 pF
+     -
+     - 51, 170, 232
+     - 36, 162, 228
+     - 66, 179, 234
+     - schematic, extracted DAC
+   * - Equation (5) with the corner's Cr at 1.5, 5 and 20 pF
+     -
+     - 51.2, 170.7, 231.6
+     - 36.6, 162.0, 228.7
+     - 66.4, 179.2, 234.4
+     - corner's Cr
+   * - Conversion error either side of the carries into 64, 128, 160 and 192 (LSB, project)
+     - 4
+     - 0.80
+     - 0.80
+     - 0.80
+     - schematic, extracted DAC
+   * - Drift of the held difference over one conversion (LSB)
+     - 2
+     - 0.020
+     - 0.018
+     - 0.283
+     - schematic, extracted DAC
+   * - Comparator resolve time at +0.5 and -0.5 LSB (us)
+     - 100
+     - 69.4
+     - 67.5
+     - 77.3
+     - schematic, extracted DAC
+   * - Total power at 1 kS/s and Cs = 20 pF (uW)
+     - 2.0
+     - 1.83
+     -
+     -
+     - schematic, extracted DAC
+   * - Code shift at 5 pF, vhv from 4.5 to 5.5 V (LSB, stretch)
+     - 1
+     - 0
+     - 0
+     - 0
+     - schematic, extracted DAC
+   * - Phase margin of the DAC reference loop (deg, project)
+     - at least 45
+     - 54.9
+     - 57.1
+     - 53.5
+     - schematic
+   * - DNL of the drawn array's bit weights, worst of 20 mismatch draws (LSB)
+     - 0.75
+     -
+     - 0.617
+     - 0.483
+     - extracted DAC
+   * - Trial-current error in the integrate windows (LSB, project, unmet)
+     - 0.25
+     - 0.96
+     - 0.67
+     - 1.69
+     - schematic, extracted DAC
+   * - DNL and INL, worst of 20 mismatch draws (LSB)
+     - 0.75, 1
+     - not built
+     - not built
+     - not built
+     - model
+   * - ENOB with mismatch and estimated comparator noise (bit, stretch)
+     - 7.4
+     - not built
+     - not built
+     - not built
+     - model
+   * - Model code against transistor code at 1.5, 5 and 20 pF (code)
+     - 1
+     - not built
+     - not built
+     - not built
+     - model and schematic
+
+The trial-current row is not met. Where x runs to its clamps (1.5 and 20 pF),
+x's swing moves the bit lines below the steered cascodes, and the charge that
+moves them reaches x. The conversion error stays within 0.75 LSB at every
+corner. The codes sit up to 0.8 LSB from equation (5), so the margin against
+the 4 LSB limit is about 3 LSB without mismatch.
+
+The SAR logic passes its self-checking testbench over every code with no
+failure, and no output is unknown after reset in Icarus. Through the
+sky130_fd_sc_hd OpenROAD flow it routes with no violation, and its worst
+slack over the slow and fast Liberty corners with a 5 % derate is 29997 ns
+(setup) and 0.125 ns (hold).
+
+7 Power
+=======
+
+The power at Cs = 20 pF and typical (sign-off run at commit 5b04224,
+schematic with the extracted DAC) is given by supply in the table below.
+The logic is not counted. The split between the blocks of one supply has not
+been simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Supply
+     - Power (uW)
+     - Share (%)
+   * - vhv, 5.0 V: reference source, charge current, top-plate switches
+     - 1.09
+     - 59
+   * - vdd, 1.8 V: copies, inversion mirror, DAC, comparator, drivers
+     - 0.74
+     - 41
+   * - Total
+     - 1.83
+     - 100
+
+8 Area
+======
+
+The DAC unit array is drawn, and signoff measures its layout. The other
+blocks have no layout yet. Their figures below are estimates, the sum of each
+block's gate areas, junction areas and MIM plates from its schematic
+(rangecdc.area), with no spacing, wells, guard rings or routing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - dac_array
+     - 71524
+     - drawn layout
+   * - dac_steer
+     - 9363
+     - estimate
+   * - sc_interface
+     - 5984
+     - estimate
+   * - iref_source
+     - 5737
+     - estimate
+   * - comparator
+     - 179
+     - estimate
+   * - inversion_mirror
+     - 135
+     - estimate
+   * - drivers
+     - 104
+     - estimate
+
+The drawn array is shown below (doc/dac_array_layout.png, drawn from the
+layout that layout/dac_array.tcl builds).
+
+.. image:: dac_array_layout.png
+   :width: 60 %
+
+9 Changes from the Published Design
+===================================
+
+The converter keeps the published design's 51.2 nA reference current, 1 pF
+reference capacitor and 100 pA per LSB. Two changes were made, listed in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 45
+
+   * - Parameter
+     - Published
+     - rangecdc
+     - Reason
+   * - Charge time
+     - 200 us
+     - 100 us
+     - At 200 us the top plate of a 1.5 pF electrode would ramp by 4.1 V
+       and reach the 4.5 V rail of the slow corner; at 100 us it reaches
+       about 2.5 V.
+   * - Low-voltage supply
+     - 1 V
+     - 1.8 V
+     - The kit's core devices and its standard cells (sky130_fd_sc_hd,
+       typical Liberty at 1.80 V) run at 1.8 V, so the analog side
+       shares the logic's supply and the comparator drives the logic at its
+       own levels.
+
+10 Mismatch and Noise
+=====================
+
+The specification judges the conversion error without mismatch. The
+untrimmed conversion error with mismatch (worst and spread over 20 draws)
+and the comparator's input-referred noise, an estimate from .noise, come
+from the converter model, which is not built yet.

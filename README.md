@@ -28,6 +28,8 @@ The blocks are listed below. Each is an xschem schematic in design/, which is it
 | comparator | 1.8 V | current-starved two-inverter integrating comparator with a reset switch across the first inverter, and a starved latch with an output buffer |
 | drivers | 1.8 V, 5 V | level shifters for the switch phases and buffers for the DAC bits and the comparator reset |
 
+The datasheet is [rangecdc 8-bit Capacitance-to-Digital Converter](doc/datasheet.rst); its model-based entries wait for the converter model.
+
 design/cdc_core.spice wires the blocks by hand, and logic/sar_logic.sv sequences the conversion. The drawn DAC array (71524 um2, doc/dac_array_layout.png) is clean in Magic DRC and in the sign-off's DRC and LVS, and every converter bench simulates its extracted netlist.
 
 ## 2 Results
@@ -74,7 +76,7 @@ The commands below do all the set-up on a fresh machine.
 
 | Command | Action |
 |---|---|
-| `make demo` | builds the netlists and the logic, converts the three electrodes at typical and prints their codes |
+| `make demo` | builds the netlists and the logic, converts the three electrodes and a short-reset case at typical, and ends with a table of Cs, the circuit's Cr, both codes, equation (5) and the error |
 | `make logic-bench` | runs the SAR logic in Icarus against the model's comparator decisions for every code, and the reset test |
 | `make flow` | runs the SAR logic through the sky130hd OpenROAD flow into build/flow and prints its slack and routing figures |
 | `make check` | runs the tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
@@ -82,4 +84,4 @@ The commands below do all the set-up on a fresh machine.
 
 ## 5 Open items
 
-signoff/pending holds every row that is not met and every part not built yet. One project row is unmet after the attempts recorded in doc/design_notes.rst: the DAC's trial current, averaged over each integrate window, is 0.96, 0.67, 1.69 LSB (tt, slow, fast) off its settled value against 0.25 LSB, out of reach after those attempts and kept pending until the whole specification is built, because x's swing moves the bit lines below the steered cascodes and the charge that moves them reaches x. The conversion error itself is at most 0.75 LSB. The rest of the converter model (front end, DAC units, hold droop, injection and comparator noise, of which only the SAR part exists), its linearity and agreement benches, the circuit fault that must move a model figure, and the datasheet are not built yet.
+signoff/pending holds every row that is not met and every part not built yet. One project row is unmet after the attempts recorded in doc/design_notes.rst: the DAC's trial current, averaged over each integrate window, is 0.96, 0.67, 1.69 LSB (tt, slow, fast) off its settled value against 0.25 LSB, out of reach after those attempts and kept pending until the whole specification is built, because x's swing moves the bit lines below the steered cascodes and the charge that moves them reaches x. The conversion error itself is at most 0.75 LSB. The rest of the converter model (front end, DAC units, hold droop, injection and comparator noise, of which only the SAR part exists), its linearity and agreement benches, the circuit fault that must move a model figure, and the datasheet's model-based entries (transfer curve, DNL and INL plots, untrimmed error with mismatch, comparator noise) are not built yet.
