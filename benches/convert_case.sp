@@ -1,7 +1,7 @@
 * rangecdc whole-converter conversion of one electrode
 * Case deck for rangecdc.run_cases, which adds the corner, the cells and the
 * parameters cs and vhv_bench, and runs it in a folder of its own. A case may
-* also set trst, the end of reset.
+* also set trst, the end of reset, and the number of conversions.
 .include $ROOT/design/cdc_core.spice
 .include $ROOT/benches/cdc_bench.inc
 .model sar_logic_model d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
@@ -10,9 +10,10 @@ vdd vdd 0 {vdd}
 vhv vhv 0 {vhv_bench}
 xbench vhv vdd 0 code7 code6 code5 code4 code3 code2 code1 code0 valid cdc_bench cs={cs} trst={trst}
 
-* The record ends 20 us after the second code, whatever the reset.
+* The record ends 20 us after the last code, whatever the reset.
 .param trst=450u
-.csparam tstop={ceil((trst + 0.1u)/100u)*100u + 2.42m}
+.param conversions=2
+.csparam tstop={ceil((trst + 0.1u)/100u)*100u + 0.42m + conversions*1m}
 
 .control
 set filetype=binary

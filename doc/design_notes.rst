@@ -539,3 +539,67 @@ failure and got a slack instead. The fast corner's setup paths then held
 only the asynchronous group, whose slack (29999.54 ns) is larger than that
 of the cut clk group (29999.00 ns). Every corner must now report the same
 path groups for setup and for hold, or the bench fails.
+
+1.56 Operating points of the model's blocks stepped through gmin
+---------------------------------------------------------------
+
+Every operating point of the first model deck, the front end driving the
+DAC loop through ref, fell back to gmin stepping and took about 5 s, so a DC
+sweep of 41 points ran for minutes. The DAC loop now runs from a bench copy
+of the reference current with ref held at the return diode's level, and the
+deck sets pivrel 1e-5 with 500 iterations. On the bare circuit the operating
+point then converged directly in 163 iterations with the same currents to
+1e-7. With the fixtures of 1.57 to 1.59 most analyses still step, and the
+cause was not found. The deck runs ten analyses in about 40 s, so the
+copies are read at three points instead of swept.
+
+1.57 A 1e12 H inductor stopped the transient
+--------------------------------------------
+
+x was held at its trip level by an inductor of 1e12 H, open at every noise
+frequency. The transient then stopped at 2.4 ps with "timestep too small".
+x is now held through 1 MH and the hold nodes through 1 GH, each with a
+series resistor that the deck switches between 1 TOhm (open), 1 Ohm (held)
+and, for the hold nodes in the droop transient, 1 POhm.
+
+1.58 Hold-node noise read NaN
+-----------------------------
+
+.noise of sense_hold and cr_hold while tracking gave NaN, because the kit
+gives a fully-on nfet_g5v0d10v5 negative thermal noise and S5 and S6 are
+such switches. The hold nodes' noise is now taken with S5 and S6 open and
+each node held at its tracked level: the diode node's noise from .noise and
+kT/C of the hold node, whose capacitance comes from its impedance at 1 MHz.
+ngspice's integrated total read 4e-5 V2 for a sense-node spectrum whose
+integral is 1.5e-9 V2, so the spectra are written out and integrated by
+rangecdc.blocks.
+
+1.59 x rested at 0.72 V in the model's blocks
+----------------------------------------------
+
+The first operating point took x's level from the comparator's reset
+switch, which then carried the 15.8 nA net current of the 5 pF point, and x
+sat at 0.721 V against a trip level of 0.654 V. The release step read
+0.3 V. A second operating point now takes the net current out of x with a
+bench source, and x rests at the trip level.
+
+1.60 Copy steps with the hold nodes held
+----------------------------------------
+
+In the first complete run the copies read the same current at all three
+points, because the hold nodes were already held at the base level through
+1 Ohm. They are now held only after the steps. A control vector also
+belongs to the plot of its analysis, so step values set before an
+operating point were gone after it; they are kept as variables.
+
+1.61 Mismatch draws lost the top codes
+--------------------------------------
+
+Half of the first 20 draws at tt failed with "the sweep reaches only code
+247": the untrimmed gain error with mismatch (about 3 % sigma, mostly the
+inversion mirror) puts the top codes beyond any electrode. The linearity is
+now judged on the codes the sweep reaches, starting 40 LSB below code 0,
+with the number unreached printed (up to 34 of 256 in those draws). The
+sine for the ENOB fills the reached range; at full scale it had clipped to
+3 to 4 bits.
+

@@ -81,8 +81,10 @@ the fix taken and the run that covers it.
        summed current is divided by 8 in the PMOS return, where a mismatch
        is only a gain error. The linearity runs must draw the sc_interface
        and inversion_mirror mismatch in every draw.
-     - not built yet: the model and the linearity bench are listed as
-       pending with this rule.
+     - linearity bench, 20 draws at slow and fast: every draw simulates the
+       front end, inversion mirror, dac_steer, comparator and extracted DAC
+       array with their own mismatch, and the model takes its copy gains
+       from that run.
    * - R2
      - The comparator integrates only during the last 50 us of a bit cycle.
        A resolve time counted from the release of reset could pass at 80 us

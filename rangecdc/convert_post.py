@@ -152,7 +152,7 @@ def case_codes(folder, raw, vdd):
     return [code for _, code in decode(time, bits, valid, vdd)]
 
 
-def measure(folder, cases_file, vdd, settle=False):
+def measure(folder, cases_file, vdd, settle=False, conversions=CONVERSIONS):
     """Lines of figures for every case, and the codes by label."""
     lines = []
     errors = []
@@ -163,18 +163,18 @@ def measure(folder, cases_file, vdd, settle=False):
     for label, cs, cr, raw in read_cases(os.path.join(folder, cases_file)):
         if settle:
             waves = read_raw(os.path.join(folder, raw))
-            windows, peak = settle_errors(waves, vdd, label)
+            windows, peak = settle_errors(waves, vdd, label, conversions)
             case_worst = worst([e for conversion in windows for e in conversion])[0]
             settles.append(case_worst)
             peaks.append(peak)
             lines.append(f"dac_settle_lsb_{label} = {case_worst:.3f}")
         codes = case_codes(folder, raw, vdd)
         undecided.append(comp_levels.record_undecided(
-            os.path.join(folder, raw), vdd, CONVERSIONS))
-        if len(codes) < CONVERSIONS:
+            os.path.join(folder, raw), vdd, conversions))
+        if len(codes) < conversions:
             raise CodeError(f"{label}: {len(codes)} conversions, "
-                            f"expected {CONVERSIONS}")
-        codes = codes[:CONVERSIONS]
+                            f"expected {conversions}")
+        codes = codes[:conversions]
         codes_by_label[label] = codes
         lines.append(f"cr_pf_{label} = {cr * 1e12:.4f}")
         lines.append(f"ideal_{label} = {ideal_code(cs, cr):.3f}")
@@ -193,6 +193,20 @@ def measure(folder, cases_file, vdd, settle=False):
     return lines, codes_by_label
 
 
+def report(folder, cases_file, vdd, settle=False, shift=None,
+           conversions=CONVERSIONS):
+    """Figure lines and codes by label, with the code shift between two
+    labels when shift names them."""
+    lines, codes = measure(folder, cases_file, vdd, settle, conversions)
+    if shift:
+        low, high = shift
+        if low not in codes or high not in codes:
+            raise CodeError(f"labels {low} and {high} are not both present")
+        shifts = [a - b for a, b in zip(codes[high], codes[low])]
+        lines.append(f"code_shift_lsb = {worst(shifts)[0]:g}")
+    return lines, codes
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("cases", nargs="?", default="convert.cases")
@@ -203,15 +217,11 @@ def main(argv=None):
                         help="also print code_shift_lsb between two labels")
     parser.add_argument("--settle", action="store_true",
                         help="also print the DAC settling error dac_settle_lsb")
+    parser.add_argument("--conversions", type=int, default=CONVERSIONS)
     args = parser.parse_args(argv)
     try:
-        lines, codes = measure(args.folder, args.cases, args.vdd, args.settle)
-        if args.shift:
-            low, high = args.shift
-            if low not in codes or high not in codes:
-                raise CodeError(f"labels {low} and {high} are not both present")
-            shifts = [a - b for a, b in zip(codes[high], codes[low])]
-            lines.append(f"code_shift_lsb = {worst(shifts)[0]:g}")
+        lines, _ = report(args.folder, args.cases, args.vdd, args.settle,
+                          args.shift, args.conversions)
     except (CodeError, RawFileError, OSError) as error:
         print(f"convert_post: {error}", file=sys.stderr)
         return 1

@@ -10,36 +10,15 @@ the corner's header and cell netlists from signoff, then its own parameters.
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from rangecdc import convert_post, hold_post
+from rangecdc import blocks, convert_post, hold_post, model
+from rangecdc.ngspice import RunError, case_deck, run_case, signoff_environment
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 PARALLEL_RUNS = 3
 FULL_SCALE = 256
 CARRY_OFFSET = 0.3
-ERROR_LINE = re.compile(r"^\s*Error\b|fatal|aborted|timestep too small",
-                        re.IGNORECASE | re.MULTILINE)
-
-
-class RunError(RuntimeError):
-    pass
-
-
-def signoff_environment():
-    """Run folder, corner header and cell netlists that signoff provides."""
-    try:
-        return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        raise RunError(f"{error} is not set; run under signoff") from error
 
 
 def parse_case(words):
@@ -53,20 +32,6 @@ def parse_case(words):
             raise RunError(f"case {label}: bad parameter {assignment!r}")
         params[name] = value
     return label, params
-
-
-def case_deck(template, root, header, netlist, params):
-    """The deck with the corner and cells after its title, and the case
-    parameters last. ngspice keeps the last value of a parameter, so a case
-    overrides a default that the deck sets itself."""
-    body = template.replace("$ROOT", root)
-    lines = body.rstrip("\n").splitlines()
-    if len(lines) < 2 or lines[-1].strip().lower() != ".end":
-        raise RunError("the case deck must end with .end")
-    title, rest, end = lines[0], lines[1:-1], lines[-1]
-    setup = [f'.include "{header}"', f'.include "{netlist}"']
-    values = [f".param {name}={value}" for name, value in params.items()]
-    return "\n".join([title] + setup + rest + values + [end]) + "\n"
 
 
 def corner_cr(folder, header, netlist):
@@ -103,29 +68,21 @@ def carry_cases(codes, cr, offset=CARRY_OFFSET, extra=None):
     return cases
 
 
-def run_case(folder, deck):
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
-    with open(os.path.join(folder, "case.sp"), "w") as handle:
-        handle.write(deck)
-    with open(os.path.join(folder, "case.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL)
-    with open(os.path.join(folder, "case.log")) as log:
-        text = log.read()
-    if result.returncode != 0:
-        raise RunError(f"{folder}: ngspice exited with {result.returncode}")
-    match = ERROR_LINE.search(text)
-    if match:
-        line = text[match.start():text.find("\n", match.start())]
-        raise RunError(f"{folder}: ngspice reported {line.strip()!r}")
-    case_file = os.path.join(folder, "case.txt")
-    if not os.path.isfile(case_file):
-        raise RunError(f"{folder}: the deck wrote no case.txt")
-    with open(case_file) as handle:
-        return handle.read().split()
+def model_lines(parameters, cases, codes):
+    """Model code of every case and the largest distance of a transistor
+    code from it."""
+    lines = []
+    deltas = []
+    for label, cs in cases:
+        if label not in codes:
+            raise RunError(f"{label}: no transistor codes")
+        predicted = int(model.convert(cs, parameters)[0])
+        lines.append(f"model_code_{label} = {predicted}")
+        deltas += [abs(code - predicted) for code in codes[label]]
+    if not deltas:
+        raise RunError("no codes to compare with the model")
+    lines.append(f"code_delta = {max(deltas)}")
+    return lines
 
 
 def main(argv=None):
@@ -142,6 +99,11 @@ def main(argv=None):
     parser.add_argument("--shift", nargs=2, metavar=("LOW", "HIGH"))
     parser.add_argument("--settle", action="store_true",
                         help="also measure the DAC settling error")
+    parser.add_argument("--conversions", type=int, default=convert_post.CONVERSIONS,
+                        help="conversions of each case, all of them judged")
+    parser.add_argument("--model", action="store_true",
+                        help="also simulate the model's blocks and print each "
+                             "case's model code and code_delta")
     args = parser.parse_args(argv)
 
     try:
@@ -156,14 +118,21 @@ def main(argv=None):
                                  corner_cr(folder, header, netlist), extra=extra)
         if not cases:
             raise RunError("no cases")
+        if args.conversions != convert_post.CONVERSIONS:
+            for _, params in cases:
+                params["conversions"] = str(args.conversions)
 
         def one(case):
             label, params = case
             deck = case_deck(template, root, header, netlist, params)
             return label, run_case(os.path.join(folder, label), deck)
 
-        with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        # the model's blocks run beside the cases, in a worker of their own
+        with ThreadPoolExecutor(max_workers=PARALLEL_RUNS + args.model) as pool:
+            blocks_run = pool.submit(blocks.simulate, folder, header, netlist,
+                                     root) if args.model else None
             results = list(pool.map(one, cases))
+            parameters = blocks_run.result()[0] if args.model else None
 
         lines = []
         for label, fields in results:
@@ -175,18 +144,26 @@ def main(argv=None):
                 lines.append(f"{label} {label}/case.raw")
         with open(os.path.join(folder, "cases.txt"), "w") as handle:
             handle.write("\n".join(lines) + "\n")
-    except (RunError, OSError) as error:
+    except (RunError, model.ModelError, OSError) as error:
         print(f"run_cases: {error}", file=sys.stderr)
         return 1
 
-    post = ["--folder", folder, "cases.txt"]
-    if args.measure == "convert":
-        if args.shift:
-            post += ["--shift"] + args.shift
-        if args.settle:
-            post += ["--settle"]
-        return convert_post.main(post)
-    return hold_post.main(post)
+    if args.measure == "hold":
+        return hold_post.main(["--folder", folder, "cases.txt"])
+    try:
+        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        lines, codes = convert_post.report(folder, "cases.txt", vdd, args.settle,
+                                           args.shift, args.conversions)
+        if args.model:
+            electrodes = [(label, float(cs)) for label, cs, _, _
+                          in convert_post.read_cases(os.path.join(folder, "cases.txt"))]
+            lines += model_lines(parameters, electrodes, codes)
+    except (convert_post.CodeError, convert_post.RawFileError, RunError,
+            model.ModelError, OSError) as error:
+        print(f"run_cases: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
 
 
 if __name__ == "__main__":

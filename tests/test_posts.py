@@ -34,6 +34,17 @@ def test_convert_reports_codes_and_worst_error(cases, tmp_path, capsys):
     assert "error_lsb = 1.000" in out
 
 
+def test_convert_judges_only_the_conversions_asked_for(cases, tmp_path, capsys):
+    # with one conversion, the second code of the ramp (1, error 1) is left out
+    folder = folder_with(cases, tmp_path, "eq 1e-12 1e-12 codes_ramp.raw\n",
+                         "codes_ramp.raw")
+    assert convert_post.main(["--folder", folder, "--conversions", "1"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert "code_eq_1 = 0" in out
+    assert not any(line.startswith("code_eq_2") for line in out)
+    assert "error_lsb = 0.000" in out
+
+
 def test_convert_worst_is_order_free(cases, tmp_path):
     text = ("small 1.5e-12 1e-12 codes_ramp.raw\n"
             "large 20e-12 1e-12 codes_ramp.raw\n")

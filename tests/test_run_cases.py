@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import pytest
 
-from rangecdc import run_cases
+from rangecdc import model, run_cases
 
 
 def test_case_parameters_are_parsed():
@@ -79,3 +79,28 @@ def test_a_failing_deck_fails_the_bench(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.spice"))
     assert run_cases.main([str(deck), "--measure", "hold", "--case", "a"]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Model agreement
+# ----------------------------------------------------------------------------
+def test_model_codes_and_largest_delta_in_both_orders():
+    p = model.ideal_parameters()
+    cases = [("1p5", 1.5e-12), ("20p", 20e-12)]
+    # equation (5) gives 51.2 and 231.6, so the model reads 51 and 232
+    for codes, delta in (({"1p5": [51, 53], "20p": [232, 232]}, 2),
+                         ({"1p5": [51, 51], "20p": [229, 232]}, 3)):
+        lines = run_cases.model_lines(p, cases, codes)
+        assert lines[:2] == ["model_code_1p5 = 51", "model_code_20p = 232"]
+        assert lines[-1] == f"code_delta = {delta}"
+
+
+def test_model_code_below_the_transistor_counts_too():
+    lines = run_cases.model_lines(model.ideal_parameters(), [("5p", 5e-12)],
+                                  {"5p": [169, 171]})
+    assert lines[-1] == "code_delta = 2"
+
+
+def test_case_without_codes_fails():
+    with pytest.raises(run_cases.RunError):
+        run_cases.model_lines(model.ideal_parameters(), [("5p", 5e-12)], {})

@@ -8,6 +8,7 @@
 # section 2 and the figures of the open items in this repository's README.md,
 # and can run again on its own output.
 import collections
+import glob
 import csv
 import json
 import os
@@ -39,6 +40,13 @@ dv=collections.defaultdict(list)
 for r in csv.DictReader(open(f"{D}/spec/values.csv")): dv[r["where"].split()[0]].append(float(r["value"]))
 area=json.load(open(f"{D}/report.json"))["figures"]["dac_array.area_um2"]
 sm=lambda row,c: "{:.2f}".format(max(samples[(row,c)])) if samples[(row,c)] else ""
+smin=lambda row,c: "{:.2f}".format(min(samples[(row,c)])) if samples[(row,c)] else ""
+def drawn(bench,c,key):
+    """Worst magnitude and spread of a printed figure over a corner's draws."""
+    values=[abs(float(logv(bench,os.path.basename(f),key))) for f in glob.glob(f"{S}/{bench}/{c}_sample_*")]
+    if not values: sys.exit(f"no draws of {bench} at {c}")
+    return values
+untrimmed={c:drawn("linearity",c,"untrimmed_error_lsb") for c in ("slow","fast")}
 rows=[
 ("Conversion error, worst of 1.5, 5 and 20 pF and a short-reset case at 5 pF, two conversions each (LSB)","4",*(g("conversion_error",c) for c in ("tt","slow","fast")),"convert"),
 ("Codes at 1.5, 5 and 20 pF and after a 200 us reset at 5 pF, first and second conversion","",codes["tt"],codes["slow"],codes["fast"],"convert"),
@@ -58,13 +66,20 @@ rows=[
 ("DAC full-scale error (LSB, project)","1.0",*(g("dac_fullscale",c) for c in ("tt","slow","fast")),"dac"),
 ("Reference output compliance headroom below vhv (mV, project)","350",*(g("iref_compliance",c,"{:.0f}") for c in ("tt","slow","fast")),"iref"),
 ("DNL of the extracted DAC array's bit weights, worst of 20 mismatch draws (LSB)","0.75","","{:.3f}".format(max(dv["slow"])),"{:.3f}".format(max(dv["fast"])),"dacweights"),
+("DNL, worst of 20 mismatch draws (LSB, model)","0.75","",sm("dnl","slow"),sm("dnl","fast"),"linearity"),
+("INL against the best-fit line, worst of 20 mismatch draws (LSB, model)","1","",sm("inl","slow"),sm("inl","fast"),"linearity"),
+("INL without mismatch (LSB, model, project)","1",g("inl_typical","tt"),"","","linearity"),
+("ENOB with mismatch and the estimated noise, worst of 20 draws (bit, model, stretch)","at least 7.4","",smin("enob","slow"),smin("enob","fast"),"linearity"),
+("Untrimmed error with mismatch at 1.5, 5 and 20 pF, worst of 20 draws (LSB, model, no limit)","","","{:.1f}".format(max(untrimmed["slow"])),"{:.1f}".format(max(untrimmed["fast"])),"linearity"),
+("Model code against transistor code at 1.5, 5 and 20 pF (code)","1",*(g("model_agreement",c,"{:.0f}") for c in ("tt","slow","fast")),"agreement"),
+("Model code against transistor code at the carries cases (code, project)","1",*(g("carries_model_agreement",c,"{:.0f}") for c in ("tt","slow","fast")),"carries"),
 ("SAR logic bench, failed checks over every code (cases)","0",req("logic_bench","tt","{:.0f}"),"","","logic"),
 ("Outputs unknown after reset in Icarus","0",req("logic_reset","tt","{:.0f}"),"","","logic"),
 ("Worst setup slack of the routed SAR logic, slow and fast Liberty, 5 % derate (ns)","at least 0",req("flow_setup_slack","tt","{:.0f}"),"","","flow"),
 ("Worst hold slack of the routed SAR logic, slow and fast Liberty, 5 % derate (ns)","at least 0",req("flow_hold_slack","tt","{:.3f}"),"","","flow"),
 ("Routing DRC violations of the SAR logic after detailed routing","0",req("flow_violations","tt","{:.0f}"),"","","flow"),
 ]
-out=["## 2 Results","",f"The figures below come from one whole `signoff run` of signoff/rangecdc.toml and signoff/dac_array.toml, as `make check` runs them, at commit {commit}, in ngspice 45. Every block is a transistor schematic with estimated wire loads except the DAC unit array, which is the netlist extracted from its drawn layout (parasitic capacitance only). The rows that the specification judges on the model are not built yet. The corners are tt (1.8 V, 5.0 V, 27 C), slow (ss, 1.62 V, 4.5 V, 0 C, res and cap high) and fast (ff, 1.98 V, 5.5 V, 70 C, res and cap low). Rows marked project are the project's own. tools/readme_results.py wrote the table from that run's values.","","| Figure | Limit | tt | slow | fast | Bench |","|---|---|---|---|---|---|"]
+out=["## 2 Results","",f"The figures below come from one whole `signoff run` of signoff/rangecdc.toml and signoff/dac_array.toml, as `make check` runs them, at commit {commit}, in ngspice 45. Every block is a transistor schematic with estimated wire loads except the DAC unit array, which is the netlist extracted from its drawn layout (parasitic capacitance only). The rows marked model come from the converter model, whose parameters are taken from a simulation of the transistor blocks at the same corner and mismatch draw in the same bench run. The corners are tt (1.8 V, 5.0 V, 27 C), slow (ss, 1.62 V, 4.5 V, 0 C, res and cap high) and fast (ff, 1.98 V, 5.5 V, 70 C, res and cap low). Rows marked project are the project's own. tools/readme_results.py wrote the table from that run's values.","","| Figure | Limit | tt | slow | fast | Bench |","|---|---|---|---|---|---|"]
 for r in rows: out.append("| "+" | ".join(r)+" |")
 out+=["",f"Power is judged at typical alone, and mismatch rows at slow and fast. The logic and flow rows are judged once, in the tt column; the flow times the cells at their own slow and fast Liberty corners. The comparator bench runs the real front end, DAC and drivers on x at 1.5 pF, sets the trial code to the held value and trims the net current to +0.5 and -0.5 LSB (about 40 pA). The drawn DAC array covers {area:.0f} um2. The block benches were also run at the crossings of the specified ranges (doc/corners.rst)."]
 settle=", ".join(g("dac_settle",c) for c in ("tt","slow","fast"))

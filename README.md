@@ -28,9 +28,11 @@ The blocks are listed below. Each is an xschem schematic in design/, which is it
 | comparator | 1.8 V | current-starved two-inverter integrating comparator with a reset switch across the first inverter, and a starved latch with an output buffer |
 | drivers | 1.8 V, 5 V | level shifters for the switch phases and buffers for the DAC bits and the comparator reset |
 
-The datasheet is [rangecdc 8-bit Capacitance-to-Digital Converter](doc/datasheet.rst); its model-based entries wait for the converter model.
+The datasheet is [rangecdc 8-bit Capacitance-to-Digital Converter](doc/datasheet.rst).
 
 design/cdc_core.spice wires the blocks by hand, and logic/sar_logic.sv sequences the conversion. The drawn DAC array (71524 um2, doc/dac_array_layout.png) is clean in Magic DRC and in the sign-off's DRC and LVS, and every converter bench simulates its extracted netlist.
+
+The converter model (rangecdc/model.py) computes the code from the converter's currents: the front end's split of the charge current, each held copy and mirror as a measured gain and offset, the injection and droop of the held currents, the DAC's bit weights and the comparator's threshold, with the comparator's and both hold nodes' noise as estimates. rangecdc/blocks.py takes every parameter from one ngspice run of the transistor blocks (benches/model_blocks.sp) at the corner and mismatch draw of the bench that uses it, and writes each with its source into the run folder. The linearity bench judges the DNL, INL and ENOB on it over 20 draws at slow and fast, and the agreement bench compares its codes with the whole converter's at every corner.
 
 ## 2 Results
 
@@ -84,4 +86,6 @@ The commands below do all the set-up on a fresh machine.
 
 ## 5 Open items
 
-signoff/pending holds every row that is not met and every part not built yet. One project row is unmet after the attempts recorded in doc/design_notes.rst: the DAC's trial current, averaged over each integrate window, is 0.96, 0.67, 1.69 LSB (tt, slow, fast) off its settled value against 0.25 LSB, out of reach after those attempts and kept pending until the whole specification is built, because x's swing moves the bit lines below the steered cascodes and the charge that moves them reaches x. The conversion error itself is at most 0.75 LSB. The rest of the converter model (front end, DAC units, hold droop, injection and comparator noise, of which only the SAR part exists), its linearity and agreement benches, the circuit fault that must move a model figure, and the datasheet's model-based entries (transfer curve, DNL and INL plots, untrimmed error with mismatch, comparator noise) are not built yet.
+signoff/pending holds every row that is not met and every part not built yet. One project row is unmet after the attempts recorded in doc/design_notes.rst: the DAC's trial current, averaged over each integrate window, is 0.96, 0.67, 1.69 LSB (tt, slow, fast) off its settled value against 0.25 LSB, out of reach after those attempts and kept pending until the whole specification is built, because x's swing moves the bit lines below the steered cascodes and the charge that moves them reaches x. The conversion error itself is at most 0.75 LSB.
+
+The ENOB stretch row is printed and not met: the model's estimated noise (the comparator's input-referred current noise over each 50 us window and the sampled noise of both hold nodes, each from .noise) is about 0.3 LSB rms per decision and 0.4 to 0.5 LSB rms per conversion, and the ENOB is about 6.7 bits against 7.4. The untrimmed error with mismatch, which no row bounds, reaches tens of LSB, mostly from the inversion mirror's gain mismatch, and with it up to about 30 of the 256 codes lie beyond any electrode in some draws.
