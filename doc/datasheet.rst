@@ -21,10 +21,8 @@ Capacitance-to-Digital Converter for Lab-on-Chip Digital Microfluidics
 Systems"). The DAC's unit current is taken from copies of the two held
 currents, so the code depends only on Cs/Cr.
 
-This edition covers the transistor-level figures. The converter model, and
-with it the DNL, INL, ENOB, the model's agreement with the transistors, the
-transfer curve and the untrimmed error with mismatch, is not built yet, and
-those entries say so.
+Each figure below names the run that made it and whether it comes from the
+transistor schematics, the extracted DAC array or the converter model.
 
 1 Features
 ==========
@@ -172,9 +170,11 @@ crossings of these ranges (rangecdc Corner Crossings, section 2).
 =============
 
 The table below gives the figures of one whole sign-off run at commit
-5b04224 in ngspice 45. Every block is simulated from its transistor
+7dacbe6 in ngspice 45. Every block is simulated from its transistor
 schematic with estimated wire loads, except the DAC unit array, which is the
-netlist extracted from its drawn layout. Rows marked project are the
+netlist extracted from its drawn layout. Rows marked model come from the
+converter model (section 11), with its parameters taken from the transistor
+blocks at the same corner and mismatch draw. Rows marked project are the
 project's own.
 
 .. list-table::
@@ -253,30 +253,58 @@ project's own.
      - 0.67
      - 1.69
      - schematic, extracted DAC
-   * - DNL and INL, worst of 20 mismatch draws (LSB)
-     - 0.75, 1
-     - not built
-     - not built
-     - not built
+   * - DNL, worst of 20 mismatch draws (LSB)
+     - 0.75
+     -
+     - 0.50
+     - 0.42
      - model
-   * - ENOB with mismatch and estimated comparator noise (bit, stretch)
-     - 7.4
-     - not built
-     - not built
-     - not built
+   * - INL against the best-fit line, worst of 20 mismatch draws (LSB)
+     - 1
+     -
+     - 0.64
+     - 0.45
+     - model
+   * - INL without mismatch (LSB, project)
+     - 1
+     - 0.04
+     -
+     -
+     - model
+   * - ENOB with mismatch and the estimated noise, worst of 20 draws (bit, stretch, unmet)
+     - at least 7.4
+     -
+     - 6.59
+     - 6.65
      - model
    * - Model code against transistor code at 1.5, 5 and 20 pF (code)
      - 1
-     - not built
-     - not built
-     - not built
-     - model and schematic
+     - 1
+     - 1
+     - 1
+     - model and schematic, extracted DAC
+   * - Model code against transistor code at the carries cases (code, project)
+     - 1
+     - 1
+     - 1
+     - 1
+     - model and schematic, extracted DAC
 
-The trial-current row is not met. Where x runs to its clamps (1.5 and 20 pF),
+The trial-current row and the ENOB stretch row are not met. Where x runs to its clamps (1.5 and 20 pF),
 x's swing moves the bit lines below the steered cascodes, and the charge that
 moves them reaches x. The conversion error stays within 0.75 LSB at every
 corner. The codes sit up to 0.8 LSB from equation (5), so the margin against
-the 4 LSB limit is about 3 LSB without mismatch.
+the 4 LSB limit is about 3 LSB without mismatch. The ENOB misses its stretch
+limit because of the estimated noise (section 10), not the linearity.
+
+The transfer curve below gives the model's code at each corner against Cs,
+with the whole converter's codes (schematics with the extracted DAC array,
+first conversion of each agreement case) as circles and equation (5) with
+Cr = 1 pF dotted. It was drawn by tools/plots.py from the block readings and
+records of the sign-off run at commit 7dacbe6.
+
+.. image:: transfer_curve.png
+   :width: 90 %
 
 The SAR logic passes its self-checking testbench over every code with no
 failure, and no output is unknown after reset in Icarus. Through the
@@ -287,7 +315,7 @@ slack over the slow and fast Liberty corners with a 5 % derate is 29997 ns
 7 Power
 =======
 
-The power at Cs = 20 pF and typical (sign-off run at commit 5b04224,
+The power at Cs = 20 pF and typical (sign-off run at commit 7dacbe6,
 schematic with the extracted DAC) is given by supply in the table below.
 The logic is not counted. The split between the blocks of one supply has not
 been simulated.
@@ -384,7 +412,121 @@ table below.
 10 Mismatch and Noise
 =====================
 
-The specification judges the conversion error without mismatch. The
-untrimmed conversion error with mismatch (worst and spread over 20 draws)
-and the comparator's input-referred noise, an estimate from .noise, come
-from the converter model, which is not built yet.
+The specification judges the conversion error without mismatch, and there
+is no trim. The table below gives the untrimmed error with mismatch, the
+code's distance from equation (5) with the corner's Cr, over the 20 draws of
+the linearity bench (model, sign-off run at commit 7dacbe6). Most of it is
+the inversion mirror's gain mismatch. At 20 pF the positive errors are cut
+short where the code reaches 255, and in the worst draws up to 33 of the 256
+codes lie beyond any electrode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - 1.5 pF (LSB)
+     - 5 pF (LSB)
+     - 20 pF (LSB)
+   * - slow, range
+     - -30.6 to 30.4
+     - -33.0 to 36.0
+     - -33.7 to 26.3
+   * - slow, sigma
+     - 16.1
+     - 18.6
+     - 17.3
+   * - fast, range
+     - -31.4 to 29.6
+     - -32.2 to 32.8
+     - -32.4 to 20.6
+   * - fast, sigma
+     - 15.8
+     - 17.2
+     - 15.2
+
+The noise figures below are estimates, because ngspice has no periodic
+noise analysis and its devices are silent in transient. Each comes from
+.noise at the operating point of the model's block run at typical, without
+mismatch (sign-off run at commit 7dacbe6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Source
+     - Estimate
+     - At 1.5 pF (LSB rms)
+   * - Current noise into x with the comparator integrating, averaged over
+       the 50 us window, in each decision
+     - 27.5 pA rms
+     - 0.33
+   * - Sampled noise of the Cs hold node (sense diode noise and kT/C of
+       3.5 pF), in each conversion
+     - 54 uV rms, 0.14 % of the held current
+     - 0.42
+   * - Sampled noise of the Cr hold node (Cr diode noise and kT/C of
+       3.2 pF), in each conversion
+     - 59 uV rms, 0.15 % of the held current
+     - 0.38
+
+The held currents carry the 24 nA standing bias as well as the displacement
+currents, so their sampled noise is large against the LSB. With these
+estimates the ENOB is 6.6 to 6.8 bits in every draw.
+
+The DNL and INL of the draw with the largest INL (slow corner, sample 12)
+are plotted below (model, sign-off run at commit 7dacbe6, tools/plots.py).
+The INL is taken against the best-fit straight line of the code transitions
+against (Cs - Cr)/(Cs + Cr).
+
+.. image:: linearity_worst_draw.png
+   :width: 90 %
+
+11 Converter Model
+==================
+
+The model (rangecdc.model) computes the code from the converter's currents.
+The charge current splits between Cs, Cr and the top plate's 0.57 pF of pad
+and wiring, each held copy, the inversion mirror and the PMOS return are a
+straight line of gain and offset, every held current carries its injection
+step and droop from the hold edge, the DAC is its eight measured bit weights
+and half-LSB current in units, and the comparator keeps a trial when the net
+current at x reaches its threshold. The threshold is the current that
+cancels x's step at the comparator's release by the end of the 50 us
+window, 4.2 pA at typical.
+
+Every parameter comes from one ngspice run of the transistor blocks
+(benches/model_blocks.sp) at the corner and mismatch draw of the bench that
+uses the model: operating points at the 5 pF currents with one step of each
+diode current, the noise analyses of section 10, and a transient of the
+comparator's release and of 820 us of hold. The table below lists the
+typical values without mismatch from the sign-off run at commit 7dacbe6;
+every run writes its own list with the source of each value into
+parameters.txt in its run folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Parameter
+     - Value
+     - Source
+   * - Gains of M1B, M2B, M1C and M2C against half of the diode current (%)
+     - +0.07, +0.03, +0.08, +0.07
+     - sc_interface
+   * - Gain of the inversion mirror (%)
+     - 0.00
+     - inversion_mirror
+   * - Gain of the PMOS return to the 32 reference units (%)
+     - -0.06
+     - dac_steer, dac_array
+   * - Injection step of M1B, M2B and ref (ppm)
+     - 253, 95, 300
+     - sc_interface
+   * - Droop of M1B, M2B and ref (ppm/ms)
+     - -87, -308, -153
+     - sc_interface
+   * - Capacitance of x at 10 kHz (fF)
+     - 152
+     - all devices on x
+

@@ -89,6 +89,9 @@ def transfer(spec, png, title):
     ideal = 256 * (electrodes - 1e-12) / (electrodes + 1e-12)
     axis.plot(electrodes * 1e12, ideal, "k:", linewidth=0.8, label="equation (5), Cr = 1 pF")
     axis.set_xscale("log")
+    ticks = [1.5, 2, 3, 5, 10, 20]
+    axis.set_xticks(ticks, [f"{tick:g}" for tick in ticks])
+    axis.minorticks_off()
     axis.set_xlabel("Cs (pF)")
     axis.set_ylabel("code")
     axis.set_title(title, fontsize=9)

@@ -36,7 +36,7 @@ The converter model (rangecdc/model.py) computes the code from the converter's c
 
 ## 2 Results
 
-The figures below come from one whole `signoff run` of signoff/rangecdc.toml and signoff/dac_array.toml, as `make check` runs them, at commit 5b04224, in ngspice 45. Every block is a transistor schematic with estimated wire loads except the DAC unit array, which is the netlist extracted from its drawn layout (parasitic capacitance only). The rows that the specification judges on the model are not built yet. The corners are tt (1.8 V, 5.0 V, 27 C), slow (ss, 1.62 V, 4.5 V, 0 C, res and cap high) and fast (ff, 1.98 V, 5.5 V, 70 C, res and cap low). Rows marked project are the project's own. tools/readme_results.py wrote the table from that run's values.
+The figures below come from one whole `signoff run` of signoff/rangecdc.toml and signoff/dac_array.toml, as `make check` runs them, at commit 7dacbe6, in ngspice 45. Every block is a transistor schematic with estimated wire loads except the DAC unit array, which is the netlist extracted from its drawn layout (parasitic capacitance only). The rows marked model come from the converter model, whose parameters are taken from a simulation of the transistor blocks at the same corner and mismatch draw in the same bench run. The corners are tt (1.8 V, 5.0 V, 27 C), slow (ss, 1.62 V, 4.5 V, 0 C, res and cap high) and fast (ff, 1.98 V, 5.5 V, 70 C, res and cap low). Rows marked project are the project's own. tools/readme_results.py wrote the table from that run's values.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -58,6 +58,13 @@ The figures below come from one whole `signoff run` of signoff/rangecdc.toml and
 | DAC full-scale error (LSB, project) | 1.0 | 0.06 | 0.28 | 0.15 | dac |
 | Reference output compliance headroom below vhv (mV, project) | 350 | 190 | 180 | 210 | iref |
 | DNL of the extracted DAC array's bit weights, worst of 20 mismatch draws (LSB) | 0.75 |  | 0.617 | 0.483 | dacweights |
+| DNL, worst of 20 mismatch draws (LSB, model) | 0.75 |  | 0.50 | 0.42 | linearity |
+| INL against the best-fit line, worst of 20 mismatch draws (LSB, model) | 1 |  | 0.64 | 0.45 | linearity |
+| INL without mismatch (LSB, model, project) | 1 | 0.04 |  |  | linearity |
+| ENOB with mismatch and the estimated noise, worst of 20 draws (bit, model, stretch) | at least 7.4 |  | 6.59 | 6.65 | linearity |
+| Untrimmed error with mismatch at 1.5, 5 and 20 pF, worst of 20 draws (LSB, model, no limit) |  |  | 36.0 | 32.8 | linearity |
+| Model code against transistor code at 1.5, 5 and 20 pF (code) | 1 | 1 | 1 | 1 | agreement |
+| Model code against transistor code at the carries cases (code, project) | 1 | 1 | 1 | 1 | carries |
 | SAR logic bench, failed checks over every code (cases) | 0 | 0 |  |  | logic |
 | Outputs unknown after reset in Icarus | 0 | 0 |  |  | logic |
 | Worst setup slack of the routed SAR logic, slow and fast Liberty, 5 % derate (ns) | at least 0 | 29997 |  |  | flow |
@@ -72,7 +79,7 @@ One conversion takes ten cycles of the 10 kHz clock: one charge cycle, eight bit
 
 ## 4 Tools and use
 
-The project needs the sign-off command `signoff`, which is installed on the build machine and judges every row. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with XSPICE d_cosim, xschem, Verilator (through ngspice's vlnggen), Icarus Verilog, the SKY130 kit under $PDK_ROOT, the OpenROAD flow scripts under $FLOW_HOME with OpenROAD, Yosys (with its built-in read_slang) and KLayout, and Python 3 with numpy and pytest (requirements.txt).
+The project needs the sign-off command `signoff`, which is installed on the build machine and judges every row. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with XSPICE d_cosim, xschem, Verilator (through ngspice's vlnggen), Icarus Verilog, the SKY130 kit under $PDK_ROOT, the OpenROAD flow scripts under $FLOW_HOME with OpenROAD, Yosys (with its built-in read_slang) and KLayout, and Python 3 with numpy and pytest (requirements.txt). tools/plots.py, which draws the datasheet's plots from a sign-off run's folder, also needs matplotlib; CI does not run it.
 
 The commands below do all the set-up on a fresh machine.
 
@@ -88,4 +95,4 @@ The commands below do all the set-up on a fresh machine.
 
 signoff/pending holds every row that is not met and every part not built yet. One project row is unmet after the attempts recorded in doc/design_notes.rst: the DAC's trial current, averaged over each integrate window, is 0.96, 0.67, 1.69 LSB (tt, slow, fast) off its settled value against 0.25 LSB, out of reach after those attempts and kept pending until the whole specification is built, because x's swing moves the bit lines below the steered cascodes and the charge that moves them reaches x. The conversion error itself is at most 0.75 LSB.
 
-The ENOB stretch row is printed and not met: the model's estimated noise (the comparator's input-referred current noise over each 50 us window and the sampled noise of both hold nodes, each from .noise) is about 0.3 LSB rms per decision and 0.4 to 0.5 LSB rms per conversion, and the ENOB is about 6.7 bits against 7.4. The untrimmed error with mismatch, which no row bounds, reaches tens of LSB, mostly from the inversion mirror's gain mismatch, and with it up to about 30 of the 256 codes lie beyond any electrode in some draws.
+The ENOB stretch row is printed and not met: the model's estimated noise (the comparator's input-referred current noise over each 50 us window and the sampled noise of both hold nodes, each from .noise) is 0.33 LSB rms per decision and about 0.4 LSB rms for each hold node per conversion at 1.5 pF, and the ENOB is 6.59 to 6.85 bits over the 40 draws against 7.4. The untrimmed error with mismatch, which no row bounds, reaches 36 LSB in the worst of the 20 draws (model), mostly from the inversion mirror's gain mismatch, and in the worst draws up to 33 of the 256 codes lie beyond any electrode.
