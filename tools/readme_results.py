@@ -42,7 +42,7 @@ area=json.load(open(f"{D}/report.json"))["figures"]["dac_array.area_um2"]
 sm=lambda row,c: "{:.2f}".format(max(samples[(row,c)])) if samples[(row,c)] else ""
 smin=lambda row,c: "{:.2f}".format(min(samples[(row,c)])) if samples[(row,c)] else ""
 def drawn(bench,c,key):
-    """Worst magnitude and spread of a printed figure over a corner's draws."""
+    """Magnitudes of a printed figure in every draw of a corner."""
     values=[abs(float(logv(bench,os.path.basename(f),key))) for f in glob.glob(f"{S}/{bench}/{c}_sample_*")]
     if not values: sys.exit(f"no draws of {bench} at {c}")
     return values
