@@ -12,7 +12,7 @@ BLOCKS = iref_source sc_interface inversion_mirror dac_steer dac_array \
 
 NETLISTS   = $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all build netlists layout demo check test signoff
+.PHONY: all build netlists layout demo check test signoff parasitics
 all: build
 build: netlists cosim layout
 
@@ -98,9 +98,20 @@ flow:
 # ----------------------------------------------------------------------------
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+DEMO_RUN = build/signoff/rangecdc.sim.convert
+
+# signoff sim exits 1 when a row is missed as well as when the bench fails,
+# so the demo judges the run by the files it wrote. The old run is removed
+# first, so that a run that never started cannot pass on stale files.
 demo: build
-	signoff sim signoff/rangecdc.toml convert --corner tt
-	@$(PYTHON) -m rangecdc.demo_table build/signoff/rangecdc.sim.convert/spec/convert/tt
+	@rm -rf $(DEMO_RUN)
+	signoff sim signoff/rangecdc.toml convert --corner tt || true
+	@$(PYTHON) -m rangecdc.demo_table $(DEMO_RUN) --bench convert --corner tt
+
+# Held code of the hold bench with extra pads on top or sense at every corner,
+# outside CI, with at most two ngspice runs at a time
+parasitics: build
+	$(PYTHON) -m rangecdc.parasitics doc/parasitics.txt
 
 test: build
 	$(PYTHON) -m pytest -q tests

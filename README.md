@@ -85,11 +85,14 @@ The commands below do all the set-up on a fresh machine.
 
 | Command | Action |
 |---|---|
-| `make demo` | builds the netlists and the logic, converts the three electrodes and a short-reset case at typical, and ends with a table of Cs, the circuit's Cr, both codes, equation (5) and the error |
+| `make demo` | builds the netlists and the logic, converts the three electrodes and a short-reset case at typical (about 10 minutes), and ends with a table of each case's Cs, the circuit's Cr, both codes, equation (5) and the error, followed by the bench's rows that missed their limits |
 | `make logic-bench` | runs the SAR logic in Icarus against the model's comparator decisions for every code, and the reset test |
 | `make flow` | runs the SAR logic through the sky130hd OpenROAD flow into build/flow and prints its slack and routing figures |
 | `make check` | runs the tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `bash .ci/run` | installs what the checks use and runs `make check` |
+| `make parasitics` | runs the hold bench at every corner with extra pad capacitance on top or sense and writes doc/parasitics.txt (about an hour, outside CI) |
+
+`make demo` reads the table and the missed rows from the run's own files in build/signoff/rangecdc.sim.convert, because `signoff sim` exits 1 when a row misses as well as when the bench fails. A missed row (the trial-current row, for one) is printed and the demo still exits 0. The demo fails only when a conversion did not run: a case with no record, a code that is missing or unreadable, or a row that the bench gave no value.
 
 ## 5 Open items
 
