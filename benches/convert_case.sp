@@ -1,7 +1,8 @@
 * rangecdc whole-converter conversion of one electrode
 * Case deck for rangecdc.run_cases, which adds the corner, the cells and the
 * parameters cs and vhv_bench, and runs it in a folder of its own. A case may
-* also set trst, the end of reset, and the number of conversions.
+* also set trst, the end of reset, the number of conversions, an electrode
+* cs0 converted first, and the pads of the electrode's terminals.
 .include $ROOT/design/cdc_core.spice
 .include $ROOT/benches/cdc_bench.inc
 .model sar_logic_model d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
@@ -9,10 +10,13 @@
 vdd vdd 0 {vdd}
 vhv vhv 0 {vhv_bench}
 xbench vhv vdd 0 code7 code6 code5 code4 code3 code2 code1 code0 valid cdc_bench cs={cs} trst={trst}
++ cs0={cs0} cpad_top={cpad_top} cpad_sense={cpad_sense}
 
 * The record ends 20 us after the last code, whatever the reset.
 .param trst=450u
 .param conversions=2
+.param cs0=0 cpad_top=0.5p cpad_sense=0.5p
+.csparam stepdown={cs0 > cs ? 1 : 0}
 .csparam tstop={ceil((trst + 0.1u)/100u)*100u + 0.42m + conversions*1m}
 
 .control
@@ -33,8 +37,12 @@ tran 0.5u $&tstop
 
 * Cr is read off the converter's own MIM capacitor at this corner
 let crv = @c.xbench.xcore.xsc.xcr.c1[capacitance]
+* the electrode of the first conversion and the one after the step
 let csv = @c.xbench.xfix.cel[capacitance]
+let partv = @c.xbench.xfix.cpart[capacitance]
+let firstv = csv + stepdown*partv
+let afterv = csv + (1 - stepdown)*partv
 write case.raw
-echo "$&csv $&crv" > case.txt
+echo "$&firstv $&afterv $&crv" > case.txt
 .endc
 .end

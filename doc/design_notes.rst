@@ -603,3 +603,13 @@ with the number unreached printed (up to 34 of 256 in those draws). The
 sine for the ENOB fills the reached range; at full scale it had clipped to
 3 to 4 bits.
 
+
+1.62 The electrode step landed in the next track
+------------------------------------------------
+
+The first step case (20 pF to the electrode of code 133.0, tt) read 232
+and 165, because the bench switch changed Cs at 1.79 ms, inside the second
+conversion's track, and not in the plate reset. The fixture had taken the
+first conversion's start as 0.5 ms after the clock edge that ends reset
+instead of 0.4 ms. The switch now acts 10 us before the next conversion
+starts, and the same case reads 232 and 127, the fault of section 1.63.

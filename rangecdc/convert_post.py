@@ -123,17 +123,19 @@ def settle_errors(waves, vdd, label="record", conversions=CONVERSIONS):
 
 
 def read_cases(path):
+    """Label, first electrode, electrode after the step, Cr and record of
+    every case; a case without a step has the same electrode twice."""
     cases = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != 4:
-                raise CodeError(f"{path}:{number}: expected 4 fields")
-            label, cs, cr, raw = fields
+            if len(fields) != 5:
+                raise CodeError(f"{path}:{number}: expected 5 fields")
+            label, first, cs, cr, raw = fields
             try:
-                cases.append((label, float(cs), float(cr), raw))
+                cases.append((label, float(first), float(cs), float(cr), raw))
             except ValueError as error:
                 raise CodeError(f"{path}:{number}: bad number") from error
     if not cases:
@@ -160,7 +162,7 @@ def measure(folder, cases_file, vdd, settle=False, conversions=CONVERSIONS):
     peaks = []
     codes_by_label = {}
     undecided = []
-    for label, cs, cr, raw in read_cases(os.path.join(folder, cases_file)):
+    for label, first, cs, cr, raw in read_cases(os.path.join(folder, cases_file)):
         if settle:
             waves = read_raw(os.path.join(folder, raw))
             windows, peak = settle_errors(waves, vdd, label, conversions)
@@ -177,11 +179,13 @@ def measure(folder, cases_file, vdd, settle=False, conversions=CONVERSIONS):
         codes = codes[:conversions]
         codes_by_label[label] = codes
         lines.append(f"cr_pf_{label} = {cr * 1e12:.4f}")
+        if first != cs:
+            lines.append(f"ideal_first_{label} = {ideal_code(first, cr):.3f}")
         lines.append(f"ideal_{label} = {ideal_code(cs, cr):.3f}")
         for number, code in enumerate(codes, 1):
             lines.append(f"code_{label}_{number} = {code}")
         for number, code in enumerate(codes, 1):
-            error = error_lsb(code, cs, cr)
+            error = error_lsb(code, first if number == 1 else cs, cr)
             errors.append(error)
             lines.append(f"error_lsb_{label}_{number} = {error:.3f}")
     lines.append(f"error_lsb = {worst(errors)[0]:.3f}")

@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 """Prints the codes of one convert run: python3 -m rangecdc.demo_table FOLDER
 
-FOLDER holds cases.txt (label, Cs, Cr and record of each case, as
-rangecdc.run_cases writes it) and command.log (the figures it printed).
+FOLDER holds cases.txt (label, first electrode, electrode, Cr and record of
+each case, as rangecdc.run_cases writes it) and command.log (the figures it printed).
 """
 import argparse
 import re
@@ -21,10 +21,11 @@ def read_cases(text):
     cases = []
     for line in text.splitlines():
         words = line.split()
-        if len(words) != 4:
+        if len(words) != 5:
             raise TableError(f"cases.txt: unreadable line: {line!r}")
         try:
-            cases.append((words[0], float(words[1]) * 1e12, float(words[2]) * 1e12))
+            cases.append((words[0], float(words[1]) * 1e12, float(words[2]) * 1e12,
+                          float(words[3]) * 1e12))
         except ValueError:
             raise TableError(f"cases.txt: unreadable value: {line!r}") from None
     if not cases:
@@ -45,20 +46,21 @@ def read_figures(text):
 
 
 def rows(cases, figures):
-    """One row per case: Cs, Cr, both codes, equation (5) and the worse error."""
+    """One row per case: Cs, Cr, both codes, equation (5) and the worse
+    error, the first code judged against the case's first electrode."""
     logged = {re.fullmatch(r"code_(\w+)_[12]", key).group(1)
               for key in figures if re.fullmatch(r"code_(\w+)_[12]", key)}
-    listed = {label for label, _, _ in cases}
+    listed = {label for label, _, _, _ in cases}
     if logged != listed:
         raise TableError(f"cases {sorted(listed)} and codes {sorted(logged)} differ")
     table = []
-    for label, cs, cr in cases:
+    for label, first, cs, cr in cases:
         try:
             codes = [int(figures[f"code_{label}_{number}"]) for number in (1, 2)]
         except KeyError as missing:
             raise TableError(f"command.log: no {missing}") from None
         ideal = ideal_code(cs, cr)
-        error = max(abs(code - ideal) for code in codes)
+        error = max(abs(codes[0] - ideal_code(first, cr)), abs(codes[1] - ideal))
         table.append((cs, cr, codes[0], codes[1], ideal, error))
     return table
 

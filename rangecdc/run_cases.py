@@ -52,17 +52,21 @@ def corner_cr(folder, header, netlist):
     return value
 
 
-def carry_cases(codes, cr, offset=CARRY_OFFSET, extra=None):
+def carry_cases(codes, cr, offset=CARRY_OFFSET, extra=None, first=None):
     """Two electrodes for each code, whose equation (5) values sit offset
-    below and above the rounding threshold at code - 0.5."""
+    below and above the rounding threshold at code - 0.5. With first as
+    (below, above), the case below converts the electrode `below` first and
+    the case above the electrode `above`, and then steps to its own."""
     cases = []
     for code in codes:
-        for side, sign in (("lo", -1), ("hi", 1)):
+        for index, (side, sign) in enumerate((("lo", -1), ("hi", 1))):
             value = code - 0.5 + sign * offset
             if not 0 < value < FULL_SCALE:
                 raise RunError(f"carry code {code} is out of range")
             cs = cr * (FULL_SCALE + value) / (FULL_SCALE - value)
             params = {"cs": f"{cs:.6e}"}
+            if first:
+                params["cs0"] = first[index]
             params.update(extra or {})
             cases.append((f"c{code}{side}", params))
     return cases
@@ -70,15 +74,22 @@ def carry_cases(codes, cr, offset=CARRY_OFFSET, extra=None):
 
 def model_lines(parameters, cases, codes):
     """Model code of every case and the largest distance of a transistor
-    code from it."""
+    code from it. The first conversion of a case is judged against the
+    model's code of the first electrode."""
     lines = []
     deltas = []
-    for label, cs in cases:
+    for label, first, cs in cases:
         if label not in codes:
             raise RunError(f"{label}: no transistor codes")
         predicted = int(model.convert(cs, parameters)[0])
+        if first != cs:
+            before = int(model.convert(first, parameters)[0])
+            lines.append(f"model_code_first_{label} = {before}")
+        else:
+            before = predicted
         lines.append(f"model_code_{label} = {predicted}")
-        deltas += [abs(code - predicted) for code in codes[label]]
+        deltas += [abs(code - (before if number == 0 else predicted))
+                   for number, code in enumerate(codes[label])]
     if not deltas:
         raise RunError("no codes to compare with the model")
     lines.append(f"code_delta = {max(deltas)}")
@@ -95,6 +106,9 @@ def main(argv=None):
                              "from the corner's own Cr")
     parser.add_argument("--carry-param", nargs="+", default=[],
                         metavar="NAME=VALUE", help="parameters of the carry cases")
+    parser.add_argument("--carry-from", nargs=2, metavar=("BELOW", "ABOVE"),
+                        help="electrodes that the cases below and above each "
+                             "carry convert first")
     parser.add_argument("--measure", choices=("convert", "hold"), required=True)
     parser.add_argument("--shift", nargs=2, metavar=("LOW", "HIGH"))
     parser.add_argument("--settle", action="store_true",
@@ -115,7 +129,8 @@ def main(argv=None):
         if args.carries:
             extra = parse_case(["carry"] + args.carry_param)[1]
             cases += carry_cases(args.carries,
-                                 corner_cr(folder, header, netlist), extra=extra)
+                                 corner_cr(folder, header, netlist), extra=extra,
+                                 first=args.carry_from)
         if not cases:
             raise RunError("no cases")
         if args.conversions != convert_post.CONVERSIONS:
@@ -137,9 +152,9 @@ def main(argv=None):
         lines = []
         for label, fields in results:
             if args.measure == "convert":
-                if len(fields) != 2:
-                    raise RunError(f"{label}: case.txt needs Cs and Cr")
-                lines.append(f"{label} {fields[0]} {fields[1]} {label}/case.raw")
+                if len(fields) != 3:
+                    raise RunError(f"{label}: case.txt needs both electrodes and Cr")
+                lines.append(f"{label} {' '.join(fields)} {label}/case.raw")
             else:
                 lines.append(f"{label} {label}/case.raw")
         with open(os.path.join(folder, "cases.txt"), "w") as handle:
@@ -155,7 +170,7 @@ def main(argv=None):
         lines, codes = convert_post.report(folder, "cases.txt", vdd, args.settle,
                                            args.shift, args.conversions)
         if args.model:
-            electrodes = [(label, float(cs)) for label, cs, _, _
+            electrodes = [(label, first, cs) for label, first, cs, _, _
                           in convert_post.read_cases(os.path.join(folder, "cases.txt"))]
             lines += model_lines(parameters, electrodes, codes)
     except (convert_post.CodeError, convert_post.RawFileError, RunError,

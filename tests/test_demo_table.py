@@ -5,7 +5,7 @@ import pytest
 
 from rangecdc.demo_table import TableError, main, read_cases, read_figures, rows
 
-CASES = "1p5 1.5E-12 1E-12 1p5/case.raw\n20p 2E-11 1E-12 20p/case.raw\n"
+CASES = "1p5 1.5E-12 1.5E-12 1E-12 1p5/case.raw\n20p 2E-11 2E-11 1E-12 20p/case.raw\n"
 LOG = """code_1p5_1 = 51
 code_1p5_2 = 52
 code_20p_1 = 232
@@ -33,7 +33,7 @@ def test_worse_conversion_in_either_order(first, second):
 @pytest.mark.parametrize("cases, log", [
     (CASES, LOG.replace("code_20p_2 = 231\n", "")),
     (CASES, LOG.replace("= 51", "= 5x1")),
-    (CASES[:30], LOG),
+    (CASES[:36], LOG),
     (CASES.replace("2E-11", "2E-1q"), LOG),
     ("", LOG),
 ])

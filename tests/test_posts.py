@@ -25,7 +25,7 @@ def folder_with(cases, tmp_path, cases_text, *raws):
 
 def test_convert_reports_codes_and_worst_error(cases, tmp_path, capsys):
     # the ramp opens with codes 0 and 1: Cs = Cr gives 0, so errors 0 and 1
-    folder = folder_with(cases, tmp_path, "eq 1e-12 1e-12 codes_ramp.raw\n",
+    folder = folder_with(cases, tmp_path, "eq 1e-12 1e-12 1e-12 codes_ramp.raw\n",
                          "codes_ramp.raw")
     assert convert_post.main(["--folder", folder]) == 0
     out = capsys.readouterr().out.splitlines()
@@ -36,7 +36,7 @@ def test_convert_reports_codes_and_worst_error(cases, tmp_path, capsys):
 
 def test_convert_judges_only_the_conversions_asked_for(cases, tmp_path, capsys):
     # with one conversion, the second code of the ramp (1, error 1) is left out
-    folder = folder_with(cases, tmp_path, "eq 1e-12 1e-12 codes_ramp.raw\n",
+    folder = folder_with(cases, tmp_path, "eq 1e-12 1e-12 1e-12 codes_ramp.raw\n",
                          "codes_ramp.raw")
     assert convert_post.main(["--folder", folder, "--conversions", "1"]) == 0
     out = capsys.readouterr().out.splitlines()
@@ -46,8 +46,8 @@ def test_convert_judges_only_the_conversions_asked_for(cases, tmp_path, capsys):
 
 
 def test_convert_worst_is_order_free(cases, tmp_path):
-    text = ("small 1.5e-12 1e-12 codes_ramp.raw\n"
-            "large 20e-12 1e-12 codes_ramp.raw\n")
+    text = ("small 1.5e-12 1.5e-12 1e-12 codes_ramp.raw\n"
+            "large 20e-12 20e-12 1e-12 codes_ramp.raw\n")
     lines, _ = convert_post.measure(folder_with(cases, tmp_path, text, "codes_ramp.raw"),
                                     "convert.cases", 1.8)
     forward = [line for line in lines if line.startswith("error_lsb =")]
@@ -60,23 +60,40 @@ def test_convert_worst_is_order_free(cases, tmp_path):
 
 
 def test_convert_supply_shift(cases, tmp_path, capsys):
-    text = ("low 5e-12 1e-12 codes_ramp.raw\n"
-            "high 5e-12 1e-12 codes_ramp.raw\n")
+    text = ("low 5e-12 5e-12 1e-12 codes_ramp.raw\n"
+            "high 5e-12 5e-12 1e-12 codes_ramp.raw\n")
     folder = folder_with(cases, tmp_path, text, "codes_ramp.raw")
     assert convert_post.main(["--folder", folder, "--shift", "low", "high"]) == 0
     assert "code_shift_lsb = 0" in capsys.readouterr().out.splitlines()
 
 
 def test_convert_fails_on_damaged_record(cases, tmp_path, capsys):
-    folder = folder_with(cases, tmp_path, "eq 1e-12 1e-12 codes_ramp_truncated.raw\n",
+    folder = folder_with(cases, tmp_path, "eq 1e-12 1e-12 1e-12 codes_ramp_truncated.raw\n",
                          "codes_ramp_truncated.raw")
     assert convert_post.main(["--folder", folder]) == 1
     assert "error_lsb" not in capsys.readouterr().out
 
 
 def test_convert_fails_on_bad_case_line(cases, tmp_path):
-    folder = folder_with(cases, tmp_path, "eq 1e-12 codes_ramp.raw\n", "codes_ramp.raw")
+    folder = folder_with(cases, tmp_path, "eq 1e-12 1e-12 codes_ramp.raw\n", "codes_ramp.raw")
     assert convert_post.main(["--folder", folder]) == 1
+
+
+@pytest.mark.parametrize("first, errors", [
+    # codes 0 and 1: from 20 pF the first code is judged against 231.619
+    ("20e-12", ("231.619", "1.000")),
+    # from Cs = Cr the first code is exact and the second still 1 off
+    ("1e-12", ("0.000", "1.000")),
+])
+def test_convert_judges_the_first_conversion_against_its_own_electrode(
+        cases, tmp_path, capsys, first, errors):
+    folder = folder_with(cases, tmp_path, f"step {first} 1e-12 1e-12 codes_ramp.raw\n",
+                         "codes_ramp.raw")
+    assert convert_post.main(["--folder", folder]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert f"error_lsb_step_1 = {errors[0]}" in out
+    assert f"error_lsb_step_2 = {errors[1]}" in out
+    assert ("ideal_first_step = 231.619" in out) == (first == "20e-12")
 
 
 def test_settle_known_answer(cases):
@@ -110,7 +127,7 @@ def test_settle_window_closing_after_the_code_edge(cases, delay):
 @pytest.mark.parametrize("first, second", [("settle_known.raw", "settle_reversed.raw"),
                                            ("settle_reversed.raw", "settle_known.raw")])
 def test_settle_worst_is_order_free(cases, tmp_path, first, second):
-    text = f"a 5e-12 1e-12 {first}\nb 5e-12 1e-12 {second}\n"
+    text = f"a 5e-12 5e-12 1e-12 {first}\nb 5e-12 5e-12 1e-12 {second}\n"
     folder = folder_with(cases, tmp_path, text, first, second)
     lines, _ = convert_post.measure(folder, "convert.cases", 1.8, settle=True)
     assert "dac_settle_lsb = 0.640" in lines
@@ -120,7 +137,7 @@ def test_settle_worst_is_order_free(cases, tmp_path, first, second):
 @pytest.mark.parametrize("raw", ["settle_short.raw", "settle_truncated.raw",
                                  "codes_ramp.raw"])
 def test_settle_fails_without_its_record(cases, tmp_path, capsys, raw):
-    folder = folder_with(cases, tmp_path, f"a 5e-12 1e-12 {raw}\n", raw)
+    folder = folder_with(cases, tmp_path, f"a 5e-12 5e-12 1e-12 {raw}\n", raw)
     assert convert_post.main(["--folder", folder, "--settle"]) == 1
     assert "dac_settle_lsb" not in capsys.readouterr().out
 

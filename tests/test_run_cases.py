@@ -56,6 +56,13 @@ def test_carry_electrodes_scale_with_the_corner_cr():
     assert ratio == pytest.approx([1.12 / 0.88] * 2, rel=1e-6)
 
 
+def test_carry_cases_convert_their_first_electrodes():
+    cases = run_cases.carry_cases([64, 128], 1e-12, first=("1.5p", "20p"))
+    assert [(label, params["cs0"]) for label, params in cases] == [
+        ("c64lo", "1.5p"), ("c64hi", "20p"), ("c128lo", "1.5p"), ("c128hi", "20p")]
+    assert "cs0" not in run_cases.carry_cases([64], 1e-12)[0][1]
+
+
 def test_carry_code_out_of_range_is_refused():
     with pytest.raises(run_cases.RunError):
         run_cases.carry_cases([0], 1e-12)
@@ -86,7 +93,7 @@ def test_a_failing_deck_fails_the_bench(tmp_path, monkeypatch):
 # ----------------------------------------------------------------------------
 def test_model_codes_and_largest_delta_in_both_orders():
     p = model.ideal_parameters()
-    cases = [("1p5", 1.5e-12), ("20p", 20e-12)]
+    cases = [("1p5", 1.5e-12, 1.5e-12), ("20p", 20e-12, 20e-12)]
     # equation (5) gives 51.2 and 231.6, so the model reads 51 and 232
     for codes, delta in (({"1p5": [51, 53], "20p": [232, 232]}, 2),
                          ({"1p5": [51, 51], "20p": [229, 232]}, 3)):
@@ -96,11 +103,22 @@ def test_model_codes_and_largest_delta_in_both_orders():
 
 
 def test_model_code_below_the_transistor_counts_too():
-    lines = run_cases.model_lines(model.ideal_parameters(), [("5p", 5e-12)],
+    lines = run_cases.model_lines(model.ideal_parameters(), [("5p", 5e-12, 5e-12)],
                                   {"5p": [169, 171]})
     assert lines[-1] == "code_delta = 2"
 
 
+@pytest.mark.parametrize("codes, delta", [([232, 128], 0), ([128, 232], 104)])
+def test_model_judges_the_first_conversion_against_the_first_electrode(codes, delta):
+    # 20 pF reads 232 and the electrode of equation (5) value 128.2 reads 128
+    cs = 1e-12 * (256 + 128.2) / (256 - 128.2)
+    lines = run_cases.model_lines(model.ideal_parameters(), [("step", 20e-12, cs)],
+                                  {"step": codes})
+    assert "model_code_first_step = 232" in lines
+    assert "model_code_step = 128" in lines
+    assert lines[-1] == f"code_delta = {delta}"
+
+
 def test_case_without_codes_fails():
     with pytest.raises(run_cases.RunError):
-        run_cases.model_lines(model.ideal_parameters(), [("5p", 5e-12)], {})
+        run_cases.model_lines(model.ideal_parameters(), [("5p", 5e-12, 5e-12)], {})

@@ -81,7 +81,7 @@ def transfer(spec, png, title):
         axis.step(electrodes * 1e12, model.convert(electrodes, parameters), where="mid",
                   color=colour, linewidth=0.9, label=f"model, {corner}")
         cases = convert_post.read_cases(os.path.join(folder, "cases.txt"))
-        for label, cs, cr, raw in cases:
+        for label, _, cs, cr, raw in cases:
             codes = convert_post.case_codes(folder, raw, vdd)
             axis.plot([cs * 1e12] * len(codes), codes, "o", color=colour,
                       markersize=5, fillstyle="none")
