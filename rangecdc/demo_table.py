@@ -5,9 +5,9 @@
 python3 -m rangecdc.demo_table RUN [--bench convert] [--corner tt]
 
 RUN is the folder of a `signoff sim` run. Its spec/BENCH/CORNER holds
-cases.txt (label, Cs, Cr and record of each case, as rangecdc.run_cases
-writes it) and command.log (the figures it printed), and spec/table.md holds
-each row's status. The command exits 1 only when a conversion did not run.
+cases.txt (label, first electrode, electrode, Cr and record of each case,
+as rangecdc.run_cases writes it) and command.log (the figures it printed),
+and spec/table.md holds each row's status. The command exits 1 only when a conversion did not run.
 """
 import argparse
 import os
@@ -28,11 +28,11 @@ def read_cases(text):
     cases = []
     for line in text.splitlines():
         words = line.split()
-        if len(words) != 4:
+        if len(words) != 5:
             raise TableError(f"cases.txt: unreadable line: {line!r}")
         try:
             cases.append((words[0], float(words[1]) * 1e12, float(words[2]) * 1e12,
-                          words[3]))
+                          float(words[3]) * 1e12, words[4]))
         except ValueError:
             raise TableError(f"cases.txt: unreadable value: {line!r}") from None
     if not cases:
@@ -70,17 +70,19 @@ def case_codes(figures, label):
 
 
 def rows(cases, figures):
-    """One row per case: label, Cs, Cr, its codes, equation (5) and the worst error."""
+    """One row per case: label, Cs, Cr, its codes, equation (5) and the worst
+    error, the first code judged against the case's first electrode."""
     logged = {match.group(1) for key in figures
               if (match := re.fullmatch(r"code_(\w+?)_\d+", key))}
-    listed = {label for label, _, _, _ in cases}
+    listed = {label for label, _, _, _, _ in cases}
     if logged != listed:
         raise TableError(f"cases {sorted(listed)} and codes {sorted(logged)} differ")
     table = []
-    for label, cs, cr, _ in cases:
+    for label, first, cs, cr, _ in cases:
         codes = case_codes(figures, label)
         ideal = ideal_code(cs, cr)
-        error = max(abs(code - ideal) for code in codes)
+        error = max([abs(codes[0] - ideal_code(first, cr))]
+                    + [abs(code - ideal) for code in codes[1:]])
         table.append((label, cs, cr, codes, ideal, error))
     counts = {len(codes) for _, _, _, codes, _, _ in table}
     if len(counts) != 1:
@@ -159,7 +161,7 @@ def read(path):
 
 
 def check_records(folder, cases):
-    for label, _, _, record in cases:
+    for label, _, _, _, record in cases:
         path = os.path.join(folder, record)
         if not os.path.isfile(path) or os.path.getsize(path) == 0:
             raise TableError(f"case {label} wrote no record {record}")

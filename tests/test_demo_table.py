@@ -6,7 +6,7 @@ import pytest
 from rangecdc.demo_table import (TableError, main, read_cases, read_figures,
                                  read_status, rows, unmet)
 
-CASES = "1p5 1.5E-12 1E-12 1p5/case.raw\n20p 2E-11 1E-12 20p/case.raw\n"
+CASES = "1p5 1.5E-12 1.5E-12 1E-12 1p5/case.raw\n20p 2E-11 2E-11 1E-12 20p/case.raw\n"
 LOG = """code_1p5_1 = 51
 code_1p5_2 = 52
 code_20p_1 = 232
@@ -43,6 +43,16 @@ def test_worse_conversion_in_either_order(first, second):
     assert rows(read_cases(CASES), read_figures(log))[1][5] == pytest.approx(256 * 19 / 21 - 231)
 
 
+def test_first_code_is_judged_against_the_first_electrode():
+    # 20 pF first reads 232 (231.6 by equation (5)), then 1.5 pF reads 51
+    cases = "step 2E-11 1.5E-12 1E-12 step/case.raw\n"
+    log = "code_step_1 = 232\ncode_step_2 = 51\n"
+    label, cs, cr, codes, ideal, error = rows(read_cases(cases), read_figures(log))[0]
+    assert codes == [232, 51]
+    assert ideal == pytest.approx(51.2)
+    assert error == pytest.approx(232 - 256 * 19 / 21)
+
+
 @pytest.mark.parametrize("cases, log", [
     (CASES, LOG.replace("code_20p_2 = 231\n", "")),
     (CASES, LOG.replace("code_20p_1 = 232\n", "")),
@@ -50,7 +60,7 @@ def test_worse_conversion_in_either_order(first, second):
     (CASES, LOG.replace("= 51", "= 51.5")),
     (CASES, LOG.replace("= 232", "= 300")),
     (CASES, ""),
-    (CASES[:30], LOG),
+    (CASES[:36], LOG),
     (CASES.replace("2E-11", "2E-1q"), LOG),
     ("", LOG),
 ])
