@@ -4,6 +4,9 @@
 .include $ROOT/benches/cdc_bench.inc
 .model sar_logic_model d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
 
+* pads of the bench electrode, raised by the parasitics characterisation
+.param cpad_top=0.5p cpad_sense=0.5p
+
 vdd vdd 0 {vdd}
 vhv vhv 0 {vhv}
 
@@ -12,6 +15,7 @@ vhv vhv 0 {vhv}
 xfix vdd 0 iref_in top sense comp
 + phi0 phi1 phi2 phi34 cmp_rst nc7 nc6 nc5 nc4 nc3 nc2 nc1 nc0
 + code7 code6 code5 code4 code3 code2 code1 code0 valid cdc_fixture cs={cs}
++ cpad_top={cpad_top} cpad_sense={cpad_sense}
 
 xiref vhv 0 iref_in iref ib_sense ib_ref ib_cas ref_sc ib_comp ib_dac iref_source
 xsc vhv vdd 0 iref top sense ib_sense ib_ref ib_cas
