@@ -166,6 +166,38 @@ high resistors and capacitors, and fast transistors (ff) with 1.98 V, 5.5 V,
 70 C and low resistors and capacitors. The block benches were also run at the
 crossings of these ranges (rangecdc Corner Crossings, section 2).
 
+An electrode brings its own pads and wiring beside the bench's 0.5 pF on
+each terminal. The held code was characterised with 2, 5 and 10 pF more on
+top or on sense, at 1.5 and 20 pF, at tt, slow and fast (``make
+parasitics``, the hold bench on the transistor schematics with the
+extracted DAC array, run at 56e45de). The table below gives, for each
+terminal, the largest extra capacitance for which the held code stays
+within 1 LSB of equation (5) with the corner's Cr, and the worst error and
+shift from the bench's pads there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Terminal
+     - Largest extra within 1 LSB (pF)
+     - Worst error there (LSB)
+     - Worst shift there (LSB)
+   * - top
+     - 10 (the largest tried)
+     - -0.66 (fast, 20 pF)
+     - -0.56 (fast, 20 pF)
+   * - sense
+     - 10 (the largest tried)
+     - -0.80 (fast, 1.5 pF)
+     - -1.47 (fast, 1.5 pF)
+
+Sense is the sensitive terminal. Its shift grows quickly from 5 pF (-0.14
+LSB) to 10 pF (-1.47 LSB) at fast and 1.5 pF, and 5 pF is the largest extra
+on sense that moves the held code by less than 1 LSB at every corner. These
+are held codes, which the DAC and the comparator do not enter. No row holds
+them, and CI does not run the characterisation.
+
 6 Performance
 =============
 
