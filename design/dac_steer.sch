@@ -75,7 +75,7 @@ C {lab_pin.sym} 540 30 0 1 {name=l5 sig_type=std_logic lab=mpcd}
 C {lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=ref_held}
 C {lab_pin.sym} 540 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {1:8 copy of I_sum/2, gate held through the plate reset; drain kept at ref's level by MPK} 580 40 0 0 0.25 0.25 {}
+T {1:8 copy of I_sum/2, gate held only in the warm-up's S1 cycles and the plate reset; drain kept at ref's level by MPK} 580 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MCR
 model=nfet_01v8
 spiceprefix=X
@@ -861,11 +861,11 @@ ad=0.2436
 as=0.2436
 pd=1
 ps=1}
-C {lab_pin.sym} 20 3090 0 1 {name=l225 sig_type=std_logic lab=ref_held}
+C {lab_pin.sym} 20 3090 0 1 {name=l225 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} -20 3120 0 0 {name=l226 sig_type=std_logic lab=s34_b}
 C {lab_pin.sym} 20 3150 0 1 {name=l227 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 20 3120 0 1 {name=l228 sig_type=std_logic lab=vss}
-T {opens for the plate reset only} 60 3160 0 0 0.25 0.25 {}
+T {opens first, at the plate reset} 60 3160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 3120 0 0 {name=MRAD
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -877,11 +877,27 @@ ad=0
 as=0.1218
 pd=0
 ps=1.42}
-C {lab_pin.sym} 540 3090 0 1 {name=l229 sig_type=std_logic lab=ref_held}
+C {lab_pin.sym} 540 3090 0 1 {name=l229 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} 500 3120 0 0 {name=l230 sig_type=std_logic lab=s34}
-C {lab_pin.sym} 540 3150 0 1 {name=l231 sig_type=std_logic lab=ref_held}
+C {lab_pin.sym} 540 3150 0 1 {name=l231 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} 540 3120 0 1 {name=l232 sig_type=std_logic lab=vss}
-T {half-size dummy on the held side} 580 3160 0 0 0.25 0.25 {}
+T {half-size dummy on the middle node} 580 3160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2080 3120 0 0 {name=MRB
+model=nfet_g5v0d10v5
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.84
+L=0.5
+nf=1
+ad=0.2436
+as=0.2436
+pd=1
+ps=1}
+C {lab_pin.sym} 2100 3090 0 1 {name=l241 sig_type=std_logic lab=ref_held}
+C {lab_pin.sym} 2060 3120 0 0 {name=l242 sig_type=std_logic lab=s1_b}
+C {lab_pin.sym} 2100 3150 0 1 {name=l243 sig_type=std_logic lab=ref_mid}
+C {lab_pin.sym} 2100 3120 0 1 {name=l244 sig_type=std_logic lab=vss}
+T {held side, closes last, when S1 opens} 2140 3160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2600 3120 0 0 {name=MRR
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -895,13 +911,13 @@ pd=1
 ps=1}
 C {lab_pin.sym} 2620 3090 0 1 {name=l245 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 2580 3120 0 0 {name=l246 sig_type=std_logic lab=s56}
-C {lab_pin.sym} 2620 3150 0 1 {name=l247 sig_type=std_logic lab=ref_held}
+C {lab_pin.sym} 2620 3150 0 1 {name=l247 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} 2620 3120 0 1 {name=l248 sig_type=std_logic lab=vss}
 T {and while tracking, so the warm-up reaches it in reset} 2660 3160 0 0 0.25 0.25 {}
 C {capa.sym} 520 3380 0 0 {name=CWM1
 value=2f
 format="@name @pinlist @value"}
-C {lab_pin.sym} 520 3350 0 1 {name=l253 sig_type=std_logic lab=ref_held}
+C {lab_pin.sym} 520 3350 0 1 {name=l253 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} 520 3410 0 1 {name=l254 sig_type=std_logic lab=vss}
 T {wire load estimate} 580 3420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 3380 0 0 {name=MCH
@@ -938,6 +954,22 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {lab_pin.sym} 0 3610 0 1 {name=l265 sig_type=std_logic lab=dump_base}
 C {lab_pin.sym} 0 3670 0 1 {name=l266 sig_type=std_logic lab=vss}
 T {keeps the dump level still} 60 3680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 3640 0 0 {name=MRBD
+model=nfet_g5v0d10v5
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.42
+L=0.5
+nf=1
+ad=0
+as=0.1218
+pd=0
+ps=1.42}
+C {lab_pin.sym} 540 3610 0 1 {name=l267 sig_type=std_logic lab=ref_held}
+C {lab_pin.sym} 500 3640 0 0 {name=l268 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 540 3670 0 1 {name=l269 sig_type=std_logic lab=ref_held}
+C {lab_pin.sym} 540 3640 0 1 {name=l270 sig_type=std_logic lab=vss}
+T {half-size dummy on the held side} 580 3680 0 0 0.25 0.25 {}
 T {MPC's cascode and its bias: MPC runs at its diodes' source-drain voltage where helper sits below ref} 0 3800 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3900 0 0 {name=MPK
 model=pfet_01v8_lvt
@@ -1021,3 +1053,35 @@ format="@name @pinlist @value"}
 C {lab_pin.sym} 0 4130 0 1 {name=l300 sig_type=std_logic lab=kn1}
 C {lab_pin.sym} 0 4190 0 1 {name=l301 sig_type=std_logic lab=vss}
 T {wire load estimate} 60 4200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 4160 0 0 {name=MRH
+model=pfet_01v8_lvt
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.84
+L=0.5
+nf=1
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26}
+C {lab_pin.sym} 540 4190 0 1 {name=l302 sig_type=std_logic lab=ref_held}
+C {lab_pin.sym} 500 4160 0 0 {name=l303 sig_type=std_logic lab=db7}
+C {lab_pin.sym} 540 4130 0 1 {name=l304 sig_type=std_logic lab=ref_mid}
+C {lab_pin.sym} 540 4160 0 1 {name=l305 sig_type=std_logic lab=ref_mid}
+T {joins from the charge cycle's MSB trial; LVT in its own well, on at 0.7 V} 580 4200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 4160 0 0 {name=MRHD
+model=pfet_01v8_lvt
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.42
+L=0.5
+nf=1
+ad=0
+as=0.1218
+pd=0
+ps=1.42}
+C {lab_pin.sym} 1060 4190 0 1 {name=l306 sig_type=std_logic lab=ref_held}
+C {lab_pin.sym} 1020 4160 0 0 {name=l307 sig_type=std_logic lab=d7}
+C {lab_pin.sym} 1060 4130 0 1 {name=l308 sig_type=std_logic lab=ref_held}
+C {lab_pin.sym} 1060 4160 0 1 {name=l309 sig_type=std_logic lab=ref_held}
+T {half-size dummy on the held side} 1100 4200 0 0 0.25 0.25 {}

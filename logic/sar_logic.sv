@@ -119,8 +119,11 @@ module sar_logic (
         end else begin
             valid <= 1'b0;
             case (cycle)
-                CHARGE: trial_q <= 8'b1000_0000;
-                PLATES, WARM, SETTLE, WAIT1, WAIT2, IDLE: trial_q <= 8'd0;
+                // The MSB trial is set for the whole charge cycle, because
+                // dac_steer's held reference gate follows ref while bit 7 is
+                // on, and must hold only through the warm-up's S1 cycles.
+                PLATES, CHARGE: trial_q <= 8'b1000_0000;
+                WARM, SETTLE, WAIT1, WAIT2, IDLE: trial_q <= 8'd0;
                 default: begin
                     trial_q <= decide(trial_q, comp, BIT0 - cycle);
                     if (cycle == BIT0) begin
