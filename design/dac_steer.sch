@@ -1068,7 +1068,7 @@ C {lab_pin.sym} 540 4190 0 1 {name=l302 sig_type=std_logic lab=ref_held}
 C {lab_pin.sym} 500 4160 0 0 {name=l303 sig_type=std_logic lab=db7}
 C {lab_pin.sym} 540 4130 0 1 {name=l304 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} 540 4160 0 1 {name=l305 sig_type=std_logic lab=ref_mid}
-T {joins from the charge cycle's MSB trial; LVT in its own well, on at 0.7 V} 580 4200 0 0 0.25 0.25 {}
+T {joins ref from the charge cycle on, LVT in its own well so it is on at 0.7 V} 580 4200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 4160 0 0 {name=MRHD
 model=pfet_01v8_lvt
 spiceprefix=X
