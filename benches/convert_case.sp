@@ -25,14 +25,18 @@ save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(v
 save v(xbench.trial7) v(xbench.trial6) v(xbench.trial5) v(xbench.trial4)
 save v(xbench.trial3) v(xbench.trial2) v(xbench.trial1) v(xbench.trial0)
 save v(xbench.cmp_rst) v(xbench.comp) v(xbench.xfix.clk)
-save @m.xbench.xcore.xsteer.xmc7.msky130_fd_pr__nfet_01v8[id]
-save @m.xbench.xcore.xsteer.xmc6.msky130_fd_pr__nfet_01v8[id]
-save @m.xbench.xcore.xsteer.xmc5.msky130_fd_pr__nfet_01v8[id]
-save @m.xbench.xcore.xsteer.xmc4.msky130_fd_pr__nfet_01v8[id]
-save @m.xbench.xcore.xsteer.xmc3.msky130_fd_pr__nfet_01v8[id]
-save @m.xbench.xcore.xsteer.xmc2.msky130_fd_pr__nfet_01v8[id]
-save @m.xbench.xcore.xsteer.xmc1.msky130_fd_pr__nfet_01v8[id]
-save @m.xbench.xcore.xsteer.xmc0.msky130_fd_pr__nfet_01v8[id]
+
+* Bit currents are taken at the upper cascodes, whose drains feed the
+* steering switches, so the charge that moves the node between the two
+* cascodes counts in the trial current.
+save @m.xbench.xcore.xsteer.xmcu7.msky130_fd_pr__nfet_01v8[id]
+save @m.xbench.xcore.xsteer.xmcu6.msky130_fd_pr__nfet_01v8[id]
+save @m.xbench.xcore.xsteer.xmcu5.msky130_fd_pr__nfet_01v8[id]
+save @m.xbench.xcore.xsteer.xmcu4.msky130_fd_pr__nfet_01v8[id]
+save @m.xbench.xcore.xsteer.xmcu3.msky130_fd_pr__nfet_01v8[id]
+save @m.xbench.xcore.xsteer.xmcu2.msky130_fd_pr__nfet_01v8[id]
+save @m.xbench.xcore.xsteer.xmcu1.msky130_fd_pr__nfet_01v8[id]
+save @m.xbench.xcore.xsteer.xmcu0.msky130_fd_pr__nfet_01v8[id]
 tran 0.5u $&tstop
 
 * Cr is read off the converter's own MIM capacitor at this corner

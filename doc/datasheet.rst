@@ -116,6 +116,13 @@ cycles, in which the DAC reference loop settles on a warm-up current, so the
 first conversion is valid. While S1 is open the charge current is steered to
 vss, so the reference source never leaves saturation.
 
+The DAC holds the MSB trial (code 128) from the start of the charge cycle.
+The reference copy's gate follows ref while bit 7 is on, so the DAC
+reference settles on each conversion's own I_sum through the charge and
+the first half of the bit-7 cycle, and an electrode that changed in the
+plate reset is converted right the first time. The gate is held only in
+the plate reset and in the warm-up cycles in which S1 is closed.
+
 The plot below shows the second conversion of a 5 pF electrode at typical,
 from the schematics with the extracted DAC array (sign-off run at commit
 5b04224, drawn by tools/plots.py).

@@ -613,3 +613,107 @@ conversion's track, and not in the plate reset. The fixture had taken the
 first conversion's start as 0.5 ms after the clock edge that ends reset
 instead of 0.4 ms. The switch now acts 10 us before the next conversion
 starts, and the same case reads 232 and 127, the fault of section 1.63.
+
+1.63 The reference carried the previous electrode's current
+-----------------------------------------------------------
+
+With Cs stepped in the plate reset from 20 pF to the electrode of code
+133.0, the next conversion read 127 at tt (schematic run at b703424, step
+case with a 200 us reset). The reference copy's gate ref_held was held from
+the plate reset until S1 opened, so the MSB window started on the previous
+conversion's I_sum. I_sum changes with the electrode, because the top
+plate's pads take about 19 % of the charge current at 1.5 pF and 3 % at
+20 pF. At 150 us the gate line stood at 205.0 mV against 200.6 mV settled,
+and the MSB trial was 12.25 LSB high. The track-start kick that the hold had
+been added for (section 1.28) is gone since the plate clamps hold the diode
+nodes near their level (section 1.23): with ref_held on ref through the
+charge, the gate line stays within 0.3 mV of its settled level from 45 us
+to 150 us of a conversion with no step. A switch MRH (LVT PMOS in its own
+well, with a half-size dummy) now joins ref_held to ref whenever bit 7 is
+on, and the logic sets the MSB trial from the start of the charge cycle.
+The hold remains in the plate reset and in the warm-up's WARM and SETTLE
+cycles. The same step reads 232 and 133, with the MSB window 0.17 LSB off
+(96a12c9, tt).
+
+1.64 A smaller compensation capacitor left no phase margin
+----------------------------------------------------------
+
+To make the DAC loop three times faster, XCC was cut to 18 x 18 um (0.65
+pF). The dacbias bench at tt gave 13.8 kHz of unity gain and 4.6 degrees of
+phase margin, and 15.3 degrees with three times the follower current. The
+gate line's pole does not limit the loop. The reference units' gate-drain
+zero (section 1.14) and, by estimate, the pole at bref lie just above
+15 kHz, and moving them needs a change in the drawn array or a new gain
+stage. XCC stays 31 x 31 um.
+
+1.65 A rejoin at the hold edge settled too slowly
+-------------------------------------------------
+
+ref_held joined to ref from the hold edge (a PMOS on db7, logic unchanged)
+made the step case read 133, but its MSB window was still 2.38 LSB off at
+tt. The 4 pF on ref_held took about 20 us to follow ref, and the loop's
+31 us time constant left too much of the 4.4 mV step at 150 us. Without the
+faster loop of section 1.64 the gate has to follow ref from the charge
+cycle on, which section 1.63 does.
+
+1.66 The first conversion after reset lost the warm-up's slew
+-------------------------------------------------------------
+
+With ref_held held only in the plate reset (MRB removed), every step case
+converted right, but the first conversion after a 200 us reset read its
+MSB trial 5.42 LSB low at slow (1.5 pF). In WARM and SETTLE (S1 closed) the
+held gate had kept the warm-up current's level, which slews the helper about
+three times faster than MPC's own current. The bit-7 switch of section 1.63
+keeps that hold, because bit 7 is off in the warm-up, and the MSB window of
+the same case is now -0.22 LSB off.
+
+1.67 A smaller hold capacitor brought back the track-start kick
+---------------------------------------------------------------
+
+XCRH cut to 10 x 10 um, since the hold no longer spans the charge, brought
+the upward step to code 127.8 at fast from 1.13 to 0.91 LSB in the MSB
+window, but ref kicked by 4 mV again at the track start and the warm-up
+case's MSB window went from -0.22 to -0.41 LSB (scratch netlists, fast and
+slow). XCRH stays 45 x 45 um.
+
+1.68 An upward step just above a carry reads low at fast
+--------------------------------------------------------
+
+From 1.5 pF to the electrode of 127.8 at fast the converter reads 127 (0.8
+LSB, 96a12c9). The loop at 53.5 degrees rings after the step that ref makes
+in the charge cycle and overshoots by 0.6 mV at 150 us, so the MSB trial is
+1.13 LSB high. The faster loop of section 1.64 is the cure. The carries
+bench steps from 1.5 pF only to the lower side of each carry and from 20 pF
+only to the upper side, so it does not hold this case, and it stays open.
+
+1.69 Second bit cascodes
+------------------------
+
+A second cascode MCUk of MCk's size now stacks over each bit cascode, with
+its gate on upper. The node between the two (midk) moves with x by about
+x's swing over MCUk's gain, and the bit line below MCk by about 10 uV
+against 2 to 3 mV before. upper sits a diode drop of MUB (LVT, L 4 um, ten
+times MCB's current density) over a sink-diode unit, fed by a follower unit
+on sink through a PMOS copy. An upper rail taken first from a return unit
+on ref started at 0 V, because ref carries no current before the first
+charge, and rose at 0.4 mV/us. The short-reset case's first conversion read
+167 against 170.67 with the trial 7.1 LSB off (tt). sink is set by ib_dac
+from power-up, so upper now stands from the operating point on. MUB at
+W 1 um left MCUk about 2 Ut at x's lower clamp, and W 3 um left MC7 about
+2.5 Ut. W 2 um lies between. x's lower clamp rose by about 20 mV through
+MCLD at L 3 um (L 2 um gave 13 mV). A larger raise leaks at fast, where x's
+reset level is only about 0.52 V. About 26 pA there would be 0.3 LSB of
+static error at 1.5 pF.
+
+1.70 The trial current was read below the new cascode
+-----------------------------------------------------
+
+The convert bench took each bit's trial current at MCk, which after section
+1.69 no longer feeds x, and gave dac_settle_lsb 0.158 LSB at tt. The
+current that reaches x flows through MCUk, and midk still moves by about
+5 mV with x, so the 1.5 pF case's MSB window there is -0.65 LSB (tt),
+-0.56 (slow) and -0.81 (fast). The bench now saves MCUk's drain current.
+The residue comes from MCU7 leaving saturation while x sits on its lower
+clamp. A clamp referred to dump, which follows the comparator's trip point,
+or bit lines set lower by MCB, would give MCUk more room. Neither has been
+tried.

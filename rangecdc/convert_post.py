@@ -21,7 +21,7 @@ from rangecdc.rawfile import RawFileError, read_raw
 CONVERSIONS = 2
 BITS = 8
 TRIAL = "v(xbench.trial{bit})"
-BIT_CURRENT = "i(@m.xbench.xcore.xsteer.xmc{bit}.msky130_fd_pr__nfet_01v8[id])"
+BIT_CURRENT = "i(@m.xbench.xcore.xsteer.xmcu{bit}.msky130_fd_pr__nfet_01v8[id])"
 INTEGRATE = "v(xbench.cmp_rst)"
 SETTLED_SPAN = 20e-6
 UNITS = 2 ** BITS - 1

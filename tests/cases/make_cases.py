@@ -144,7 +144,7 @@ def rename_settle(raw):
     names = {"v(rst)": "v(xbench.cmp_rst)"}
     for bit in range(8):
         names[f"v(t{bit})"] = f"v(xbench.trial{bit})"
-        names[f"v(i{bit})"] = (f"i(@m.xbench.xcore.xsteer.xmc{bit}"
+        names[f"v(i{bit})"] = (f"i(@m.xbench.xcore.xsteer.xmcu{bit}"
                                ".msky130_fd_pr__nfet_01v8[id])")
     for old, new in names.items():
         text = text.replace(f"\t{old}\t", f"\t{new}\t")
