@@ -329,11 +329,15 @@ project's own.
      - 1
      - model and schematic, extracted DAC
 
-The trial-current row and the ENOB stretch row are not met. Where x runs to its clamps (1.5 and 20 pF),
-x's swing moves the bit lines below the steered cascodes, and the charge that
-moves them reaches x. The conversion error stays within 0.75 LSB at every
-corner. The codes sit up to 0.8 LSB from equation (5), so the margin against
-the 4 LSB limit is about 3 LSB without mismatch. The ENOB misses its stretch
+The trial-current row and the ENOB stretch row are not met. The trial
+current's worst window is the MSB's at 5 and 20 pF, the same in both
+conversions. The conversion error stays within 0.75 LSB at every corner,
+also in the first conversion after the electrode steps from 1.5 or 20 pF,
+and every case of the carries bench rounds to the nearer code. A step from
+1.5 pF up to the electrode of 127.8 reads 127 at tt and fast, which the
+carries bench does not hold (rangecdc Design Notes, section 1.68). The codes sit up to 0.75
+LSB from equation (5), so the margin against the 4 LSB limit is about 3 LSB
+without mismatch. The ENOB misses its stretch
 limit because of the estimated noise (section 10), not the linearity.
 
 The transfer curve below gives the model's code at each corner against Cs,

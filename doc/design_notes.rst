@@ -679,12 +679,15 @@ slow). XCRH stays 45 x 45 um.
 1.68 An upward step just above a carry reads low at fast
 --------------------------------------------------------
 
-From 1.5 pF to the electrode of 127.8 at fast the converter reads 127 (0.8
-LSB, 96a12c9). The loop at 53.5 degrees rings after the step that ref makes
-in the charge cycle and overshoots by 0.6 mV at 150 us, so the MSB trial is
-1.13 LSB high. The faster loop of section 1.64 is the cure. The carries
-bench steps from 1.5 pF only to the lower side of each carry and from 20 pF
-only to the upper side, so it does not hold this case, and it stays open.
+From 1.5 pF to the electrode of 127.8 the converter reads 127 (0.8 LSB) at
+tt, slow and fast (96a12c9), and still at tt and fast with the second
+cascodes of section 1.69 (bf1837e, trial current 0.58 and 1.22 LSB off in
+the worst window). At fast the loop at 53.5 degrees rings after the step
+that ref makes in the charge cycle and overshoots by 0.6 mV at 150 us, so
+the MSB trial is 1.13 LSB high (96a12c9). The faster loop of section 1.64
+is the cure. The carries bench steps from 1.5 pF only to the lower side of
+each carry and from 20 pF only to the upper side, so it does not hold this
+case, and it stays open.
 
 1.69 Second bit cascodes
 ------------------------
@@ -713,7 +716,12 @@ The convert bench took each bit's trial current at MCk, which after section
 current that reaches x flows through MCUk, and midk still moves by about
 5 mV with x, so the 1.5 pF case's MSB window there is -0.65 LSB (tt),
 -0.56 (slow) and -0.81 (fast). The bench now saves MCUk's drain current.
-The residue comes from MCU7 leaving saturation while x sits on its lower
-clamp. A clamp referred to dump, which follows the comparator's trip point,
-or bit lines set lower by MCB, would give MCUk more room. Neither has been
-tried.
+With the reference hold of section 1.63 as well, the convert bench gives
+dac_settle_lsb 0.452 (tt), 0.450 (slow) and 0.899 LSB (fast) at bf1837e,
+against 0.965, 0.668 and 1.687 before. The worst window is now the MSB's at
+5 and 20 pF (+0.45 LSB at tt, +0.90 LSB at fast), the same in both
+conversions, so it is not the electrode step, and its cause has not been
+traced. At 1.5 pF the worst window is 0.17 (tt) and 0.25 LSB (fast). MCU7
+still leaves saturation while x sits on its lower clamp. A clamp referred
+to dump, which follows the comparator's trip point, or bit lines set lower
+by MCB, would give MCUk more room. Neither has been tried.

@@ -193,3 +193,33 @@ the fix taken and the run that covers it.
      - The writer is gone. Each .sch is the source, and rows of identical
        units are instance vectors with a mismatch draw for each unit.
      - netlists compared device by device before and after the change.
+   * - R12
+     - The first conversion after the electrode changes is wrong. With Cs
+       stepped in the plate reset from 20 pF to the electrode of code
+       133.0 the converter read 127 (then 133) at tt, slow and fast,
+       because the reference copy's gate held the previous conversion's
+       I_sum into the MSB window, and I_sum changes with the electrode
+       through the top plate's pads.
+     - critical
+     - The gate follows ref whenever bit 7 is on, and the logic sets the
+       MSB trial from the start of the charge cycle, so the hold is left
+       only in the plate reset and the warm-up. The track-start
+       disturbance it had guarded against is gone at its source. A three
+       times faster loop was tried and left no phase margin (rangecdc
+       Design Notes, sections 1.63 to 1.68).
+     - carries bench, every case an electrode step (1.5 pF before each
+       case below a carry, 20 pF before each case above), both
+       conversions judged at every corner, row carries at 1.0 LSB. An
+       upward step to just above a carry reads 0.8 LSB off and is not a
+       case of the bench.
+   * - R13
+     - Some transitions decide up to 0.6 LSB off (c192hi read 191 at every
+       corner, c160lo read 160 at tt and fast), and the carries row of
+       4 LSB could not tell.
+     - minor
+     - A second cascode of each bit cascode's size keeps the bit lines
+       still while x swings, with its gate from a diode stack fed from
+       ib_dac, and x's lower clamp is about 20 mV higher. The trial
+       current is now read at the upper cascodes, whose drains feed x.
+     - carries bench (row carries at 1.0 LSB, aim 0.6) and convert bench
+       (row dac_settle, still pending).
