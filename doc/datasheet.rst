@@ -209,7 +209,7 @@ them, and CI does not run the characterisation.
 =============
 
 The table below gives the figures of one whole sign-off run at commit
-7dacbe6 in ngspice 45. Every block is simulated from its transistor
+5ba993f in ngspice 45. Every block is simulated from its transistor
 schematic with estimated wire loads, except the DAC unit array, which is the
 netlist extracted from its drawn layout. Rows marked model come from the
 converter model (section 11), with its parameters taken from the transistor
@@ -234,7 +234,7 @@ project's own.
      - schematic, extracted DAC
    * - Codes at 1.5, 5 and 20 pF
      -
-     - 51, 170, 232
+     - 51, 170, 231
      - 36, 162, 228
      - 66, 179, 234
      - schematic, extracted DAC
@@ -244,11 +244,11 @@ project's own.
      - 36.6, 162.0, 228.7
      - 66.4, 179.2, 234.4
      - corner's Cr
-   * - Conversion error either side of the carries into 64, 128, 160 and 192 (LSB, project)
-     - 4
-     - 0.80
-     - 0.80
-     - 0.80
+   * - Conversion error either side of the carries into 64, 128, 160 and 192, both conversions, the second after an electrode step from 1.5 or 20 pF (LSB, project)
+     - 1.0
+     - 0.62
+     - 0.75
+     - 0.36
      - schematic, extracted DAC
    * - Drift of the held difference over one conversion (LSB)
      - 2
@@ -258,13 +258,13 @@ project's own.
      - schematic, extracted DAC
    * - Comparator resolve time at +0.5 and -0.5 LSB (us)
      - 100
-     - 69.4
-     - 67.5
-     - 77.3
+     - 71.1
+     - 68.0
+     - 80.3
      - schematic, extracted DAC
    * - Total power at 1 kS/s and Cs = 20 pF (uW)
      - 2.0
-     - 1.83
+     - 1.84
      -
      -
      - schematic, extracted DAC
@@ -276,9 +276,9 @@ project's own.
      - schematic, extracted DAC
    * - Phase margin of the DAC reference loop (deg, project)
      - at least 45
-     - 54.9
-     - 57.1
-     - 53.5
+     - 54.7
+     - 56.9
+     - 53.4
      - schematic
    * - DNL of the drawn array's bit weights, worst of 20 mismatch draws (LSB)
      - 0.75
@@ -288,25 +288,25 @@ project's own.
      - extracted DAC
    * - Trial-current error in the integrate windows (LSB, project, unmet)
      - 0.25
-     - 0.96
-     - 0.67
-     - 1.69
+     - 0.45
+     - 0.45
+     - 0.90
      - schematic, extracted DAC
    * - DNL, worst of 20 mismatch draws (LSB)
      - 0.75
      -
-     - 0.50
-     - 0.42
+     - 0.37
+     - 0.39
      - model
    * - INL against the best-fit line, worst of 20 mismatch draws (LSB)
      - 1
      -
-     - 0.64
-     - 0.45
+     - 0.67
+     - 0.47
      - model
    * - INL without mismatch (LSB, project)
      - 1
-     - 0.04
+     - 0.05
      -
      -
      - model
@@ -318,7 +318,7 @@ project's own.
      - model
    * - Model code against transistor code at 1.5, 5 and 20 pF (code)
      - 1
-     - 1
+     - 0
      - 1
      - 1
      - model and schematic, extracted DAC
@@ -353,12 +353,12 @@ The SAR logic passes its self-checking testbench over every code with no
 failure, and no output is unknown after reset in Icarus. Through the
 sky130_fd_sc_hd OpenROAD flow it routes with no violation, and its worst
 slack over the slow and fast Liberty corners with a 5 % derate is 29997 ns
-(setup) and 0.125 ns (hold).
+(setup) and 0.106 ns (hold).
 
 7 Power
 =======
 
-The power at Cs = 20 pF and typical (sign-off run at commit 7dacbe6,
+The power at Cs = 20 pF and typical (sign-off run at commit 5ba993f,
 schematic with the extracted DAC) is given by supply in the table below.
 The logic is not counted. The split between the blocks of one supply has not
 been simulated.
@@ -374,10 +374,10 @@ been simulated.
      - 1.09
      - 59
    * - vdd, 1.8 V: copies, inversion mirror, DAC, comparator, drivers
-     - 0.74
+     - 0.76
      - 41
    * - Total
-     - 1.83
+     - 1.84
      - 100
 
 8 Area
@@ -458,9 +458,9 @@ table below.
 The specification judges the conversion error without mismatch, and there
 is no trim. The table below gives the untrimmed error with mismatch, the
 code's distance from equation (5) with the corner's Cr, over the 20 draws of
-the linearity bench (model, sign-off run at commit 7dacbe6). Most of it is
+the linearity bench (model, sign-off run at commit 5ba993f). Most of it is
 the inversion mirror's gain mismatch. At 20 pF the positive errors are cut
-short where the code reaches 255, and in the worst draws up to 33 of the 256
+short where the code reaches 255, and in the worst draws up to 34 of the 256
 codes lie beyond any electrode.
 
 .. list-table::
@@ -474,24 +474,24 @@ codes lie beyond any electrode.
    * - slow, range
      - -30.6 to 30.4
      - -33.0 to 36.0
-     - -33.7 to 26.3
+     - -34.7 to 26.3
    * - slow, sigma
-     - 16.1
-     - 18.6
-     - 17.3
+     - 16.2
+     - 18.7
+     - 17.6
    * - fast, range
      - -31.4 to 29.6
-     - -32.2 to 32.8
-     - -32.4 to 20.6
+     - -32.2 to 33.8
+     - -33.4 to 20.6
    * - fast, sigma
      - 15.8
-     - 17.2
-     - 15.2
+     - 17.4
+     - 15.6
 
 The noise figures below are estimates, because ngspice has no periodic
 noise analysis and its devices are silent in transient. Each comes from
 .noise at the operating point of the model's block run at typical, without
-mismatch (sign-off run at commit 7dacbe6).
+mismatch (sign-off run at commit 5ba993f).
 
 .. list-table::
    :header-rows: 1
@@ -545,7 +545,10 @@ diode current, the noise analyses of section 10, and a transient of the
 comparator's release and of 820 us of hold. The table below lists the
 typical values without mismatch from the sign-off run at commit 7dacbe6;
 every run writes its own list with the source of each value into
-parameters.txt in its run folder.
+parameters.txt in its run folder. The run at 5ba993f reads injection steps
+of 341, 707 and 1394 ppm, because its readings 0.2 us before the hold edge
+moved by up to 0.1 % while those 20 us after it moved by less than 0.01 %
+(rangecdc Design Notes, section 1.71).
 
 .. list-table::
    :header-rows: 1

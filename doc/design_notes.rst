@@ -725,3 +725,18 @@ traced. At 1.5 pF the worst window is 0.17 (tt) and 0.25 LSB (fast). MCU7
 still leaves saturation while x sits on its lower clamp. A clamp referred
 to dump, which follows the comparator's trip point, or bit lines set lower
 by MCB, would give MCUk more room. Neither has been tried.
+
+1.71 The model's tracked readings moved with the DAC changes
+------------------------------------------------------------
+
+The linearity bench at 5ba993f gave the model injection steps of 341, 707
+and 1394 ppm (M1B, M2B, ref, tt) against 253, 95 and 300 ppm at 7dacbe6,
+with sc_interface unchanged. The model's block deck run at tt with the
+dac_steer of 7dacbe6 and of 5ba993f (scratch runs, same corner header and
+cells otherwise) reads the held currents 20 us after the hold edge within
+0.01 % of each other, but the tracked readings 0.2 us before the edge
+differ by up to 0.1 % (ref), and with the new dac_steer they sit off the
+deck's own operating point. So the change is in the tracked reading and not
+in the injection. The transient between the deck's start and the hold edge
+at 10 us has not been traced. The model's agreement rows are met with these
+parameters.
