@@ -737,6 +737,10 @@ cells otherwise) reads the held currents 20 us after the hold edge within
 0.01 % of each other, but the tracked readings 0.2 us before the edge
 differ by up to 0.1 % (ref), and with the new dac_steer they sit off the
 deck's own operating point. So the change is in the tracked reading and not
-in the injection. The transient between the deck's start and the hold edge
-at 10 us has not been traced. The model's agreement rows are met with these
-parameters.
+in the injection. A scratch run of the same deck that saved the ammeters
+shows ref's current leaving its operating point at the comparator's release
+(2 us) and still moving by about 0.1 % at 9.8 us, where the tracked value
+is read. The release and the hold edge lie too close together in the deck,
+and the new dac_steer only moved the release transient's timing. Moving
+the hold edge later would fix the reading. It has not been changed here,
+and the model's agreement rows are met with these parameters.
