@@ -741,6 +741,6 @@ in the injection. A scratch run of the same deck that saved the ammeters
 shows ref's current leaving its operating point at the comparator's release
 (2 us) and still moving by about 0.1 % at 9.8 us, where the tracked value
 is read. The release and the hold edge lie too close together in the deck,
-and the new dac_steer only moved the release transient's timing. Moving
-the hold edge later would fix the reading. It has not been changed here,
-and the model's agreement rows are met with these parameters.
+and the new dac_steer only moved the release transient's timing. A later
+hold edge is expected to fix the reading but has not been tried, and the
+model's agreement rows are met with these parameters.
