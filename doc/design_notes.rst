@@ -740,7 +740,9 @@ deck's own operating point. So the change is in the tracked reading and not
 in the injection. A scratch run of the same deck that saved the ammeters
 shows ref's current leaving its operating point at the comparator's release
 (2 us) and still moving by about 0.1 % at 9.8 us, where the tracked value
-is read. The release and the hold edge lie too close together in the deck,
-and the new dac_steer only moved the release transient's timing. A later
+is read. The release and the hold edge lie too close together in the deck.
+With the dac_steer of 7dacbe6 the tracked reading of ref happened to fall
+within 10 ppm of its operating point, which the release transient there
+was not probed to explain. A later
 hold edge is expected to fix the reading but has not been tried, and the
 model's agreement rows are met with these parameters.
