@@ -741,8 +741,7 @@ in the injection. A scratch run of the same deck that saved the ammeters
 shows ref's current leaving its operating point at the comparator's release
 (2 us) and still moving by about 0.1 % at 9.8 us, where the tracked value
 is read. The release and the hold edge lie too close together in the deck.
-With the dac_steer of 7dacbe6 the tracked reading of ref happened to fall
-within 10 ppm of its operating point, which the release transient there
-was not probed to explain. A later
+With the dac_steer of 7dacbe6 the tracked reading of ref fell within 10 ppm
+of its operating point, and that run's transient was not saved. A later
 hold edge is expected to fix the reading but has not been tried, and the
 model's agreement rows are met with these parameters.
