@@ -17,6 +17,7 @@ xbench vhv vdd 0 code7 code6 code5 code4 code3 code2 code1 code0 valid cdc_bench
 .param conversions=2
 .param cs0=0 cpad_top=0.5p cpad_sense=0.5p
 .csparam stepdown={cs0 > cs ? 1 : 0}
+.csparam stepped={cs0 > 0 ? 1 : 0}
 .csparam tstop={ceil((trst + 0.1u)/100u)*100u + 0.42m + conversions*1m}
 
 .control
@@ -41,9 +42,10 @@ tran 0.5u $&tstop
 
 * Cr is read off the converter's own MIM capacitor at this corner
 let crv = @c.xbench.xcore.xsc.xcr.c1[capacitance]
-* the electrode of the first conversion and the one after the step
+* the electrode of the first conversion and the one after the step, both
+* exactly cel's value when the case has no step
 let csv = @c.xbench.xfix.cel[capacitance]
-let partv = @c.xbench.xfix.cpart[capacitance]
+let partv = stepped*@c.xbench.xfix.cpart[capacitance]
 let firstv = csv + stepdown*partv
 let afterv = csv + (1 - stepdown)*partv
 write case.raw
