@@ -245,7 +245,7 @@ project's own.
      - 66.4, 179.2, 234.4
      - corner's Cr
    * - Conversion error either side of the carries into 64, 128, 160 and 192, both conversions, the second after an electrode step from 1.5 or 20 pF (LSB, project)
-     - 1.0
+     - 0.78
      - 0.62
      - 0.75
      - 0.36

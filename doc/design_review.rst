@@ -209,7 +209,7 @@ the fix taken and the run that covers it.
        Design Notes, sections 1.63 to 1.68).
      - carries bench, every case an electrode step (1.5 pF before each
        case below a carry, 20 pF before each case above), both
-       conversions judged at every corner, row carries at 1.0 LSB. An
+       conversions judged at every corner, row carries at 0.78 LSB. An
        upward step to just above a carry reads 0.8 LSB off and is not a
        case of the bench.
    * - R13
@@ -221,5 +221,6 @@ the fix taken and the run that covers it.
        still while x swings, with its gate from a diode stack fed from
        ib_dac, and x's lower clamp is about 20 mV higher. The trial
        current is now read at the upper cascodes, whose drains feed x.
-     - carries bench (row carries at 1.0 LSB, aim 0.6) and convert bench
+     - carries bench (row carries at 0.78 LSB, just below the 0.8 LSB
+       of a carry case that rounds the wrong way) and convert bench
        (row dac_settle, still pending).

@@ -51,7 +51,7 @@ rows=[
 ("Conversion error, worst of 1.5, 5 and 20 pF and a short-reset case at 5 pF, two conversions each (LSB)","4",*(g("conversion_error",c) for c in ("tt","slow","fast")),"convert"),
 ("Codes at 1.5, 5 and 20 pF and after a 200 us reset at 5 pF, first and second conversion","",codes["tt"],codes["slow"],codes["fast"],"convert"),
 ("Equation (5) with the corner's Cr at 1.5, 5 and 20 pF","",eq["tt"],eq["slow"],eq["fast"],"convert"),
-("Conversion error either side of the carries into 64, 128, 160 and 192, both conversions, the second after an electrode step from 1.5 or 20 pF (LSB, project)","1.0",*(g("carries",c) for c in ("tt","slow","fast")),"carries"),
+("Conversion error either side of the carries into 64, 128, 160 and 192, both conversions, the second after an electrode step from 1.5 or 20 pF (LSB, project)","0.78",*(g("carries",c) for c in ("tt","slow","fast")),"carries"),
 ("Sampling edges with comp between 10 and 90 % of vdd (project)","0",*(g("comp_levels",c,"{:.0f}") for c in ("tt","slow","fast")),"convert"),
 ("Trial-current error in the integrate windows against the settled DAC (LSB, project, unmet)","0.25",*(g("dac_settle",c) for c in ("tt","slow","fast")),"convert"),
 ("Drift of the held difference, worst of 1.5 and 20 pF (LSB)","2",*(g("hold_drift",c,"{:.3f}") for c in ("tt","slow","fast")),"hold"),

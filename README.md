@@ -43,7 +43,7 @@ The figures below come from one whole `signoff run` of signoff/rangecdc.toml and
 | Conversion error, worst of 1.5, 5 and 20 pF and a short-reset case at 5 pF, two conversions each (LSB) | 4 | 0.67 | 0.75 | 0.36 | convert |
 | Codes at 1.5, 5 and 20 pF and after a 200 us reset at 5 pF, first and second conversion |  | 51 51, 170 170, 231 231, 170 170 | 36 36, 162 162, 228 228, 162 162 | 66 66, 179 179, 234 234, 179 179 | convert |
 | Equation (5) with the corner's Cr at 1.5, 5 and 20 pF |  | 51.2, 170.7, 231.6 | 36.6, 162.0, 228.7 | 66.4, 179.2, 234.4 | convert |
-| Conversion error either side of the carries into 64, 128, 160 and 192, both conversions, the second after an electrode step from 1.5 or 20 pF (LSB, project) | 1.0 | 0.62 | 0.75 | 0.36 | carries |
+| Conversion error either side of the carries into 64, 128, 160 and 192, both conversions, the second after an electrode step from 1.5 or 20 pF (LSB, project) | 0.78 | 0.62 | 0.75 | 0.36 | carries |
 | Sampling edges with comp between 10 and 90 % of vdd (project) | 0 | 0 | 0 | 0 | convert |
 | Trial-current error in the integrate windows against the settled DAC (LSB, project, unmet) | 0.25 | 0.45 | 0.45 | 0.90 | convert |
 | Drift of the held difference, worst of 1.5 and 20 pF (LSB) | 2 | 0.020 | 0.018 | 0.283 | hold |
