@@ -96,6 +96,6 @@ The commands below do all the set-up on a fresh machine.
 
 ## 5 Open items
 
-signoff/pending holds every row that is not met and every part not built yet. One project row is unmet after the attempts recorded in doc/design_notes.rst: the DAC's trial current, averaged over each integrate window, is 0.45, 0.45, 0.90 LSB (tt, slow, fast) off its settled value against 0.25 LSB, worst in the MSB window at 5 and 20 pF, out of reach after those attempts and kept pending until the whole specification is built. The conversion error itself is at most 0.75 LSB. The first conversion after an electrode step converts within it as well.
+signoff/pending holds every row that is not met and every part not built yet. One project row is unmet after the attempts recorded in doc/design_notes.rst: the DAC's trial current, averaged over each integrate window, is 0.45, 0.45, 0.90 LSB (tt, slow, fast) off its settled value against 0.25 LSB, worst in the MSB window at 5 and 20 pF, out of reach after those attempts and kept pending until the whole specification is built. The conversion error itself is at most 0.75 LSB. The first conversion after an electrode step converts within it as well. Two project rows are not built yet and stand in signoff/pending: power at the fast corner, and the worst untrimmed error with mismatch at slow and fast.
 
 The ENOB stretch row is printed and not met: the model's estimated noise (the comparator's input-referred current noise over each 50 us window and the sampled noise of both hold nodes, each from .noise) is 0.33 LSB rms per decision and about 0.4 LSB rms for each hold node per conversion at 1.5 pF, and the ENOB is 6.59 to 6.84 bits over the 40 draws against 7.4. The untrimmed error with mismatch, which no row bounds, reaches 36 LSB in the worst of the 20 draws (model), mostly from the inversion mirror's gain mismatch, and in the worst draws up to 34 of the 256 codes lie beyond any electrode.
