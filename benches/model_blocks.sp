@@ -20,8 +20,11 @@ rangecdc block parameters of the converter model
 .param ics = 39.38n
 .param icr = 7.88n
 .param cs = 5p
+* The comparator's release rings through ref's and M2B's ammeters by up to
+* 0.2 % for about 40 us, so the hold edge comes well after it and the
+* tracked currents are read settled.
 .param trelease = 2u
-.param thold = 10u
+.param thold = 100u
 .csparam trelease = {trelease}
 .csparam thold = {thold}
 .csparam supply = {vdd}
@@ -133,6 +136,8 @@ rhr     hrl      hr_dc          1e12
 vhr     hr_dc    0              0.35
 ihs     0        xsc.sense_hold dc 0 ac 0
 ihr     0        xsc.cr_hold    dc 0 ac 0
+isn     0        sense          dc 0 ac 0
+icn     0        xsc.cr_bottom  dc 0 ac 0
 
 * wire loads of cdc_core
 cwx     x        0      15f
@@ -261,15 +266,43 @@ alter @ihr[acmag] = 1
 ac lin 1 1meg 1meg
 let value = mag(v(xsc.cr_hold))
 echo "z_cr_hold_ohm $&value" >> case.txt
+alter @ihr[acmag] = 0
+
+* ----------------------------------------------------------------------------
+* Transfer from each diode node to its hold node
+* ----------------------------------------------------------------------------
+* A current into the diode node gives the node's impedance with the switch
+* open, and the hold node's voltage with it closed. Their ratio is what
+* reaches the hold node of any noise that the diode node sees, including
+* the switch's RC and the hold node's load on the diode.
+alter @isn[acmag] = 1
+ac dec 10 1 10g
+let diode = mag(v(sense))
+set open_sense = $curplot
+alter @isn[acmag] = 0
+alter @icn[acmag] = 1
+ac dec 10 1 10g
+let diode = mag(v(xsc.cr_bottom))
+set open_cr = $curplot
 alter vs56 dc = $&hv
 alter vs56b dc = 0
 alter rhs = 1e15
 alter rhr = 1e15
+ac dec 10 1 10g
+let transfer = mag(v(xsc.cr_hold)) / {$open_cr}.diode
+wrdata transfer_cr_hold.txt transfer
+alter @icn[acmag] = 0
+alter @isn[acmag] = 1
+ac dec 10 1 10g
+let transfer = mag(v(xsc.sense_hold)) / {$open_sense}.diode
+wrdata transfer_sense_hold.txt transfer
+alter @isn[acmag] = 0
 
 * ----------------------------------------------------------------------------
 * Comparator release and the hold edge
 * ----------------------------------------------------------------------------
-tran 0.1u 840u 0 5u
+let stop = thold + 830u
+tran 0.1u $&stop 0 5u
 let before  = trelease - 0.1u
 let after   = trelease + 2u
 let tracked = thold - 0.2u

@@ -4,10 +4,10 @@
 """Runs benches/model_blocks.sp for one corner and mismatch draw and turns
 its readings into model parameters.
 
-The deck writes case.txt as name and value pairs and three noise spectra
-(frequency, then one or two spectra, with a header line of names). Every
-reading the parameters need must be present once and finite; anything else
-is an error.
+The deck writes case.txt as name and value pairs, three noise spectra and
+the transfer from each diode node to its hold node (frequency, then one or
+two columns, with a header line of names). Every reading the parameters
+need must be present once and finite; anything else is an error.
 """
 import math
 import os
@@ -38,7 +38,9 @@ READINGS = SCALARS + \
      for when in ("tracked", "early", "late")]
 SPECTRA = {"noise_x.txt": ["frequency", "inoise_spectrum", "onoise_spectrum"],
            "noise_sense.txt": ["frequency", "onoise_spectrum"],
-           "noise_cr_bottom.txt": ["frequency", "onoise_spectrum"]}
+           "noise_cr_bottom.txt": ["frequency", "onoise_spectrum"],
+           "transfer_sense_hold.txt": ["frequency", "transfer"],
+           "transfer_cr_hold.txt": ["frequency", "transfer"]}
 
 
 # ----------------------------------------------------------------------------
@@ -90,6 +92,17 @@ def read_spectrum(path, columns):
 def integrate(frequency, density):
     """Integral of a density over a rising frequency grid (trapezoid)."""
     return float(np.trapezoid(density, frequency))
+
+
+def held_variance(diode, transfer):
+    """Variance of the diode node's noise that the hold node keeps when its
+    switch opens: the output-noise density through the measured transfer
+    to the hold node, so only the band that the hold node passes counts."""
+    frequency = diode["frequency"]
+    if frequency.shape != transfer["frequency"].shape or \
+            not np.allclose(frequency, transfer["frequency"], rtol=1e-6):
+        raise ModelError("noise and transfer are not on the same frequencies")
+    return integrate(frequency, (diode["onoise_spectrum"] * transfer["transfer"]) ** 2)
 
 
 def interpolate_log(frequency, values, at):
@@ -153,10 +166,10 @@ def parameters(readings, spectra, temperature):
     kt = BOLTZMANN * (temperature + CELSIUS)
     c_hold_s = 1 / (2 * math.pi * HOLD_IMPEDANCE_FREQUENCY * r["z_sense_hold_ohm"])
     c_hold_r = 1 / (2 * math.pi * HOLD_IMPEDANCE_FREQUENCY * r["z_cr_hold_ohm"])
-    sense = spectra["noise_sense.txt"]
-    bottom = spectra["noise_cr_bottom.txt"]
-    var_s = integrate(sense["frequency"], sense["onoise_spectrum"] ** 2) + kt / c_hold_s
-    var_r = integrate(bottom["frequency"], bottom["onoise_spectrum"] ** 2) + kt / c_hold_r
+    diode_s = held_variance(spectra["noise_sense.txt"], spectra["transfer_sense_hold.txt"])
+    diode_r = held_variance(spectra["noise_cr_bottom.txt"], spectra["transfer_cr_hold.txt"])
+    var_s = diode_s + kt / c_hold_s
+    var_r = diode_r + kt / c_hold_r
 
     x = spectra["noise_x.txt"]
     impedance = x["onoise_spectrum"] / x["inoise_spectrum"]
@@ -184,6 +197,8 @@ def parameters(readings, spectra, temperature):
     )
     sources = {
         "c_x_f": c_x, "c_sense_hold_f": c_hold_s, "c_cr_hold_f": c_hold_r,
+        "v_noise_sense_diode_v": math.sqrt(diode_s), "v_noise_cr_diode_v": math.sqrt(diode_r),
+        "v_noise_sense_ktc_v": math.sqrt(kt / c_hold_s), "v_noise_cr_ktc_v": math.sqrt(kt / c_hold_r),
         "v_noise_sense_hold_v": math.sqrt(var_s), "v_noise_cr_hold_v": math.sqrt(var_r),
         "gm_over_i_sense_per_v": gm_s, "gm_over_i_cr_per_v": gm_r,
         "trip_v": r["trip_v"],

@@ -17,8 +17,9 @@ electrode.
 The ENOB comes from a sine of x that fills the codes the converter reaches,
 1 LSB inside its first and last transitions, through the model with the
 estimated noise of the comparator and both hold nodes; it is not scaled to
-the full 256 codes. The untrimmed error is the code's distance from
-equation (5) at 1.5, 5 and 20 pF, without noise.
+the full 256 codes. It is an estimate, as are the noise figures printed
+beside it, each noise term referred to x at 1.5 pF. The untrimmed error is
+the code's distance from equation (5) at 1.5, 5 and 20 pF, without noise.
 """
 import argparse
 import math
@@ -29,7 +30,7 @@ import numpy as np
 
 from rangecdc import blocks, ngspice
 from rangecdc.codes import FULL_SCALE, ideal_code
-from rangecdc.model import ModelError, convert, electrode
+from rangecdc.model import ModelError, convert, electrode, noise_lsb
 
 SWEEP_LOW = -40.0
 SWEEP_HIGH = 255.9
@@ -42,6 +43,7 @@ NOISE_SEED = 1
 # a model that resolves fewer transitions than this is taken as broken
 LEAST_TRANSITIONS = 128
 ELECTRODES = (("1p5", 1.5e-12), ("5p", 5e-12), ("20p", 20e-12))
+NOISE_ELECTRODE = ("1p5", 1.5e-12)
 
 
 # ----------------------------------------------------------------------------
@@ -145,6 +147,13 @@ def figures(parameters):
 
     lines = [f"untrimmed_error_lsb_{label} = {error:.3f}"
              for label, error in zip(labels, errors)]
+
+    label, cs = NOISE_ELECTRODE
+    terms = noise_lsb(cs, parameters)
+    names = ("comparator", "hold_cs", "hold_cr")
+    lines += [f"noise_{name}_lsb_{label}_estimate = {value:.3f}"
+              for name, value in zip(names, terms)]
+    lines.append(f"noise_lsb_{label}_estimate = {math.sqrt(sum(t * t for t in terms)):.3f}")
     return lines + [f"untrimmed_error_lsb = {untrimmed:.3f}",
                     f"dnl_lsb = {dnl_worst:.4f}",
                     f"dnl_code = {dnl_code}",
@@ -176,9 +185,9 @@ def parameter_lines(parameters, sources):
         ("comparator_noise_pa_estimate", p.comparator_noise * 1e12,
          "noise of x with its devices, comparator open, through a 50 us window"),
         ("hold_noise_cs_pct_estimate", 100 * p.hold_noise[0],
-         "sense diode noise and kT/C of the hold node, times gm/I"),
+         "sense node noise through the hold node's band, and kT/C, times gm/I"),
         ("hold_noise_cr_pct_estimate", 100 * p.hold_noise[1],
-         "Cr diode noise and kT/C of the hold node, times gm/I"),
+         "Cr diode node noise through the hold node's band, and kT/C, times gm/I"),
     ]
     for name in ("m1b", "m2b", "ref"):
         step, rate = p.hold[name]

@@ -151,6 +151,22 @@ def sinc_noise(frequency, density, window):
     return float(np.trapezoid(np.asarray(density) * weight, frequency))
 
 
+def sampled(m1b, m2b, ref, noise_s, noise_r):
+    """Held copies with relative errors on the Cs and Cr hold nodes. M1C and
+    M2C share the hold nodes of M1B and M2B at the same size, so ref takes
+    the same current errors."""
+    return (m1b * (1 + noise_s), m2b * (1 + noise_r),
+            ref + noise_s * m1b + noise_r * m2b)
+
+
+def net_current(m1b, m2b, ref, trial, time, p):
+    """I_x for trial codes at a time from the hold edge, and I_u."""
+    unit = unit_current(ref * hold_factor(p, "ref", time), p)
+    plus = p.inversion(m1b * hold_factor(p, "m1b", time) + p.half * unit)
+    minus = m2b * hold_factor(p, "m2b", time)
+    return plus - minus - trial_current(trial, unit, p) + p.x_leak, unit
+
+
 def convert(cs, p, rng=None):
     """Codes for electrodes cs (F). With a numpy Generator, each conversion
     draws the sampled noise of both hold nodes and each decision the
@@ -161,22 +177,35 @@ def convert(cs, p, rng=None):
     if rng is not None:
         noise_s = rng.normal(0.0, p.hold_noise[0], cs.shape)
         noise_r = rng.normal(0.0, p.hold_noise[1], cs.shape)
-        ref = ref + noise_s * m1b + noise_r * m2b
-        m1b = m1b * (1 + noise_s)
-        m2b = m2b * (1 + noise_r)
+        m1b, m2b, ref = sampled(m1b, m2b, ref, noise_s, noise_r)
 
     code = np.zeros(cs.shape, dtype=int)
     for cycle, bit in enumerate(range(BITS - 1, -1, -1)):
-        time = decision_time(cycle)
-        unit = unit_current(ref * hold_factor(p, "ref", time), p)
-        plus = p.inversion(m1b * hold_factor(p, "m1b", time) + p.half * unit)
-        minus = m2b * hold_factor(p, "m2b", time)
         trial = code | (1 << bit)
-        net = plus - minus - trial_current(trial, unit, p) + p.x_leak
+        net, _ = net_current(m1b, m2b, ref, trial, decision_time(cycle), p)
         if rng is not None:
             net = net + rng.normal(0.0, p.comparator_noise, cs.shape)
         code = np.where(net >= p.threshold, trial, code)
     return code
+
+
+def noise_lsb(cs, p):
+    """Rms noise of each estimate at one electrode, referred to x in LSB:
+    (comparator, Cs hold node, Cr hold node). Each held term is the change
+    of I_x at the last decision for a relative error of its hold node, over
+    I_u."""
+    i_cs, i_cr = front_end(cs, p)
+    held = held_copies(i_cs, i_cr, p)
+    trial = int(convert(cs, p)[0]) | 1
+    time = decision_time(BITS - 1)
+    base, unit = net_current(*held, trial, time, p)
+    step = 1e-4
+    side = []
+    for noise_s, noise_r in ((step, 0.0), (0.0, step)):
+        net, _ = net_current(*sampled(*held, noise_s, noise_r), trial, time, p)
+        side.append(abs(net - base) / step / unit)
+    return (p.comparator_noise / unit, side[0] * p.hold_noise[0],
+            side[1] * p.hold_noise[1])
 
 
 def electrode(level, cr):

@@ -46,15 +46,23 @@ def ideal_readings():
     return r
 
 
-def white_spectra():
+def white_spectra(node=None, transfer=None):
+    """Flat current noise into x through 150 fF, and the diode nodes' noise
+    and hold transfer, by default 1e-7 V/rtHz up to 10 kHz and a flat
+    transfer."""
     frequency = np.logspace(-1, 10, 111)
     current = np.full_like(frequency, 2e-13)
     impedance = 1 / (2 * math.pi * frequency * 150e-15)
-    node = np.where(frequency < 1e4, 1e-7, 1e-11)
+    if node is None:
+        node = np.where(frequency < 1e4, 1e-7, 1e-11)
+    if transfer is None:
+        transfer = np.ones_like(frequency)
     return {"noise_x.txt": {"frequency": frequency, "inoise_spectrum": current,
                             "onoise_spectrum": current * impedance},
             "noise_sense.txt": {"frequency": frequency, "onoise_spectrum": node},
-            "noise_cr_bottom.txt": {"frequency": frequency, "onoise_spectrum": node}}
+            "noise_cr_bottom.txt": {"frequency": frequency, "onoise_spectrum": node},
+            "transfer_sense_hold.txt": {"frequency": frequency, "transfer": transfer},
+            "transfer_cr_hold.txt": {"frequency": frequency, "transfer": transfer}}
 
 
 def tokens(readings):
@@ -102,6 +110,35 @@ def test_hold_noise_is_kt_over_c_and_the_diode_node():
                                             rel=0.01)
 
 
+def test_held_noise_is_white_noise_through_the_hold_band_and_kt_over_c():
+    # 1e-7 V/rtHz at every frequency through one pole at 1 MHz keeps
+    # (1e-7)^2 pi/2 1e6 = 1.571e-8 V^2; kT/C of 2 pF at 27 C is 2.072e-9 V^2.
+    # The flat floor to 10 GHz would add 1e-4 V^2 if the band were ignored.
+    frequency = white_spectra()["noise_x.txt"]["frequency"]
+    pole = 1 / np.sqrt(1 + (frequency / 1e6) ** 2)
+    readings = ideal_readings()
+    readings["z_sense_hold_ohm"] = readings["z_cr_hold_ohm"] = 1 / (2 * math.pi * 1e6 * 2e-12)
+    p, sources = blocks.parameters(
+        blocks.parse_readings(tokens(readings)),
+        white_spectra(node=np.full_like(frequency, 1e-7), transfer=pole), 27.0)
+    diode = 1e-14 * math.pi / 2 * 1e6
+    ktc = 1.380649e-23 * 300.15 / 2e-12
+    for side in ("sense", "cr"):
+        assert sources[f"c_{side}_hold_f"] == pytest.approx(2e-12)
+        assert sources[f"v_noise_{side}_diode_v"] ** 2 == pytest.approx(diode, rel=0.05)
+        assert sources[f"v_noise_{side}_ktc_v"] ** 2 == pytest.approx(ktc, rel=1e-6)
+        assert sources[f"v_noise_{side}_hold_v"] ** 2 == pytest.approx(diode + ktc, rel=0.05)
+    assert p.hold_noise[0] == pytest.approx(math.sqrt(diode + ktc) / 0.036, rel=0.05)
+
+
+def test_noise_and_transfer_on_other_frequencies_fail():
+    spectra = white_spectra()
+    spectra["transfer_cr_hold.txt"]["frequency"] = \
+        spectra["transfer_cr_hold.txt"]["frequency"] * 1.01
+    with pytest.raises(model.ModelError, match="same frequencies"):
+        blocks.parameters(blocks.parse_readings(tokens(ideal_readings())), spectra, 27.0)
+
+
 def test_recorded_tt_case_reads():
     words = open(os.path.join(CASE, "case.txt")).read().split()
     spectra = {name: blocks.read_spectrum(os.path.join(CASE, name), columns)
@@ -111,7 +148,7 @@ def test_recorded_tt_case_reads():
     assert p.m1b.slope == pytest.approx(0.5, rel=0.01)
     assert p.inversion.slope == pytest.approx(1.0, rel=0.01)
     assert 50e-15 < sources["c_x_f"] < 500e-15
-    for cs, code in ((1.5e-12, 51), (5e-12, 170), (20e-12, 231)):
+    for cs, code in ((1.5e-12, 51), (5e-12, 171), (20e-12, 231)):
         assert model.convert(cs, p)[0] == code
 
 

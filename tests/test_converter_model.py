@@ -113,6 +113,35 @@ def test_noise_is_reproducible_and_spreads_codes():
     assert set(first.tolist()) >= {100, 101}
 
 
+def test_noise_terms_at_1p5_pf_follow_the_held_currents():
+    # I_Cs 25.02 nA and I_Cr 16.68 nA with 24 nA standing bias, I_u 81.44 pA
+    # and code 51: a held error moves its copy and ref, which M1C or M2C
+    # shares, so x sees (I + Ib)/2 (1 -/+ (51 - 1/2)/256) of it over I_u.
+    p = dataclasses.replace(model.ideal_parameters(), comparator_noise=10e-12,
+                            hold_noise=(1e-3, 2e-3))
+    i_cs, i_cr = model.front_end(1.5e-12, p)
+    unit = (i_cs + i_cr) / 2 / 256
+    lean = (51 - 0.5) / 256
+    comparator, held_s, held_r = model.noise_lsb(1.5e-12, p)
+    assert comparator == pytest.approx(10e-12 / unit, rel=1e-3)
+    assert held_s == pytest.approx(1e-3 * (i_cs + 24e-9) / 2 * (1 - lean) / unit, rel=1e-3)
+    assert held_r == pytest.approx(2e-3 * (i_cr + 24e-9) / 2 * (1 + lean) / unit, rel=1e-3)
+    assert (comparator, held_s, held_r) == pytest.approx((0.1228, 0.2416, 0.5981), rel=2e-3)
+
+
+def test_hold_noise_draws_each_side_apart_in_each_conversion():
+    p = dataclasses.replace(model.ideal_parameters(), hold_noise=(5e-3, 0.0))
+    levels = np.full(2000, 100.0)
+    spread_s = np.std(model.convert(model.electrode(levels, p.cr), p,
+                                    np.random.default_rng(5)))
+    q = dataclasses.replace(model.ideal_parameters(), hold_noise=(5e-3, 5e-3))
+    spread_both = np.std(model.convert(model.electrode(levels, q.cr), q,
+                                       np.random.default_rng(5)))
+    _, held_s, held_r = model.noise_lsb(model.electrode(100.0, p.cr), q)
+    assert spread_s == pytest.approx(held_s, rel=0.1)
+    assert spread_both == pytest.approx(np.hypot(held_s, held_r), rel=0.1)
+
+
 @pytest.mark.parametrize("cs", [0.0, -1e-12, float("nan")])
 def test_bad_electrode_fails(cs):
     with pytest.raises(model.ModelError):
