@@ -20,11 +20,15 @@ rangecdc block parameters of the converter model
 .param ics = 39.38n
 .param icr = 7.88n
 .param cs = 5p
-* The comparator's release rings through ref's and M2B's ammeters by up to
-* 0.2 % for about 40 us, so the hold edge comes well after it and the
-* tracked currents are read settled.
+* The comparator is released for its step on x and is back in reset well
+* before the hold edge, as in the charge cycle. Its release and its return
+* to reset ring through the ammeters by up to 2 % and settle to a few ppm in
+* about 35 us. Left released, x drifts on the bench inductor until the
+* comparator flips at a time that moves with the corner, so a held reading
+* could land in that ringing.
 .param trelease = 2u
-.param thold = 100u
+.param treset = 10u
+.param thold = 60u
 .csparam trelease = {trelease}
 .csparam thold = {thold}
 .csparam supply = {vdd}
@@ -108,9 +112,9 @@ xarray  0 gate b7 b6 b5 b4 b3 b2 b1 b0 bref bh dac_array
 * ----------------------------------------------------------------------------
 * Comparator on x
 * ----------------------------------------------------------------------------
-* In reset at DC; the transient releases it.
-vrst    rst_src  0  dc {vdd} pulse({vdd} 0 {trelease} 100n 100n 1 2)
-vrstb   rstb_src 0  dc 0 pulse(0 {vdd} {trelease} 100n 100n 1 2)
+* In reset at DC; the transient releases it from trelease to treset.
+vrst    rst_src  0  dc {vdd} pulse({vdd} 0 {trelease} 100n 100n {treset - trelease} 1)
+vrstb   rstb_src 0  dc 0 pulse(0 {vdd} {trelease} 100n 100n {treset - trelease} 1)
 rrst    rst_src  rst    10k
 rrstb   rstb_src rst_b  10k
 vcin    x        x_cmp  0
