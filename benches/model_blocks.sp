@@ -21,11 +21,10 @@ rangecdc block parameters of the converter model
 .param icr = 7.88n
 .param cs = 5p
 * The comparator is released for its step on x and is back in reset well
-* before the hold edge, as in the charge cycle. Its release and its return
-* to reset ring through the ammeters by up to 2 % and settle to a few ppm in
-* about 35 us. Left released, x drifts on the bench inductor until the
-* comparator flips at a time that moves with the corner, so a held reading
-* could land in that ringing.
+* before the hold edge, as in the charge cycle. Its return to reset kicks x,
+* and the ammeters settle within a few ppm about 35 us later. Left released,
+* x drifts on the bench inductor until the comparator flips, at a time that
+* moves with the corner, so a held reading could land in that ringing.
 .param trelease = 2u
 .param treset = 10u
 .param thold = 60u
