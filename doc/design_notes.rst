@@ -743,5 +743,28 @@ shows ref's current leaving its operating point at the comparator's release
 is read. The release and the hold edge lie too close together in the deck.
 With the dac_steer of 7dacbe6 the tracked reading of ref fell within 10 ppm
 of its operating point, and that run's transient was not saved. A later
-hold edge is expected to fix the reading but has not been tried, and the
-model's agreement rows are met with these parameters.
+hold edge was expected to fix the reading. Moving the edge alone to 100 us
+did not: with the comparator left released, x drifted on the bench inductor
+until the comparator flipped (72 us at fast, 132 us at tt), and at fast the
+flip still rang through M2B's ammeter at the edge. The deck now releases the
+comparator from 2 to 10 us, long enough to read the step on x, and puts it
+back in reset before the hold edge at 60 us, as in the converter's charge
+cycle. Scratch copies of the deck that saved the ammeters read every tracked
+current within about 1 ppm of its value before the release at tt, slow and
+fast. The linearity bench at 2e8cf00 gives injection steps of 247, -76 and
+283 ppm at tt (M1B, M2B, ref). M2B's figure moved most, because its drain
+is x, which the deck now holds at its trip level through the held readings.
+
+1.72 The held diode noise was integrated beyond the hold band
+-------------------------------------------------------------
+
+The model took the diode node's noise with S5 and S6 open and integrated it
+from 1 Hz to 10 GHz. With the switch closed, the hold node's 3.5 pF loads
+the diode node, so above about 60 kHz only about 0.55 of that noise reaches
+the hold node. The deck now drives a unit AC current into each diode node,
+once with the switches open and once closed, and the model integrates the
+diode noise through the ratio of the two, then adds kT/C of the hold node.
+At tt the Cs side's diode part fell from 41.5 to 27.9 uV rms, and both hold
+nodes together from 0.56 to 0.46 LSB rms at 1.5 pF (linearity bench at
+2e8cf00, model). kT/C is taken on the hold capacitance alone, which bounds
+the switch's own noise from above.
