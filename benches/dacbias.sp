@@ -11,7 +11,7 @@ vhv     vhv     0       {vhv}
 iref    iref_in 0       51.2n
 rref    iref_in 0       10g
 cref    iref_in 0       1p
-xiref   vhv 0 iref_in iref ib_sense ib_ref ib_cas ref_sc ib_comp ib_dac iref_source
+xiref   vhv 0 iref_in iref ib_sense ib_ref ib_cas ref_sc ib_comp ib_dac ib_half iref_source
 
 * ----------------------------------------------------------------------------
 * Front end with its held copies on ref
@@ -37,7 +37,7 @@ rsense  sense   0       10g
 xsc     vhv vdd 0 iref top sense ib_sense ib_ref ib_cas
 +       s1 s1_b s2 s2_b s34 s34_b s56 s56_b is x ref_sc sc_interface
 vrefm   ref_sc  ref     dc 0
-xinv    vdd is x inversion_mirror
+xinv    vdd is x ib_half inversion_mirror
 
 * comparator in reset, as in the first half of a bit cycle
 vrst    rsthigh 0       {vdd}

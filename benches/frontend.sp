@@ -26,11 +26,14 @@ VDD      vdd      0        {vdd}
 * ----------------------------------------------------------------------------
 * Switch drives
 * ----------------------------------------------------------------------------
-* The plates are reset at the operating point, so s2 and s34 start high.
+* The operating point is the logic's reset: plates reset, so s2 and s34 start
+* high, and the hold switches closed, so s56 starts high as well. A hold node
+* left floating at the operating point starves the inversion mirror, whose
+* 1600 um2 of gate then takes about 250 us to come back.
 VS1      s1_src   0  PULSE(0 {vhv} 0 {edge} {edge} 149u 1000u)
 VS1B     s1b_src  0  PULSE({vhv} 0 0 {edge} {edge} 149u 1000u)
-VS56     s56_src  0  PULSE(0 {vhv} 0 {edge} {edge} 99u 1000u)
-VS56B    s56b_src 0  PULSE({vhv} 0 0 {edge} {edge} 99u 1000u)
+VS56     s56_src  0  PULSE({vhv} 0 100u {edge} {edge} 899u 1000u)
+VS56B    s56b_src 0  PULSE(0 {vhv} 100u {edge} {edge} 899u 1000u)
 VS34     s34_src  0  PULSE({vhv} 0 0 {edge} {edge} 899u 1000u)
 VS34B    s34b_src 0  PULSE(0 {vhv} 0 {edge} {edge} 899u 1000u)
 VS2      s2_src   0  PULSE({vhv} 0 0 {edge} {edge} 949u 1000u)
@@ -51,10 +54,10 @@ IREFA    iref_in_a 0       51.2n
 RREFA    iref_in_a 0       1g
 CREFA    iref_in_a 0       1p
 XIREFA   vhv 0 iref_in_a iref_a ib_sense_a ib_ref_a ib_cas_a ref_a
-+        ib_comp_a ib_dac_a iref_source
++        ib_comp_a ib_dac_a ib_half_a iref_source
 XSCA     vhv vdd 0 iref_a top_a sense_a ib_sense_a ib_ref_a ib_cas_a
 +        s1 s1_b s2 s2_b s34 s34_b s56 s56_b is_a ir_a ref_a sc_interface
-XINVA    vdd is_a xm_a inversion_mirror
+XINVA    vdd is_a xm_a ib_half_a inversion_mirror
 CPTA     top_a    0        0.5p
 RELA     top_a    el_a     1k
 CELA     el_a     sense_a  {cs_a}
@@ -74,10 +77,10 @@ IREFB    iref_in_b 0       51.2n
 RREFB    iref_in_b 0       1g
 CREFB    iref_in_b 0       1p
 XIREFB   vhv 0 iref_in_b iref_b ib_sense_b ib_ref_b ib_cas_b ref_b
-+        ib_comp_b ib_dac_b iref_source
++        ib_comp_b ib_dac_b ib_half_b iref_source
 XSCB     vhv vdd 0 iref_b top_b sense_b ib_sense_b ib_ref_b ib_cas_b
 +        s1 s1_b s2 s2_b s34 s34_b s56 s56_b is_b ir_b ref_b sc_interface
-XINVB    vdd is_b xm_b inversion_mirror
+XINVB    vdd is_b xm_b ib_half_b inversion_mirror
 CPTB     top_b    0        0.5p
 RELB     top_b    el_b     1k
 CELB     el_b     sense_b  {cs_b}

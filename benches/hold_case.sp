@@ -17,10 +17,10 @@ xfix vdd 0 iref_in top sense comp
 + code7 code6 code5 code4 code3 code2 code1 code0 valid cdc_fixture cs={cs}
 + cpad_top={cpad_top} cpad_sense={cpad_sense}
 
-xiref vhv 0 iref_in iref ib_sense ib_ref ib_cas ref_sc ib_comp ib_dac iref_source
+xiref vhv 0 iref_in iref ib_sense ib_ref ib_cas ref_sc ib_comp ib_dac ib_half iref_source
 xsc vhv vdd 0 iref top sense ib_sense ib_ref ib_cas
 + s1 s1_b s2 s2_b s34 s34_b s56 s56_b is x_ir ref_sc sc_interface
-xinv vdd is x_cs inversion_mirror
+xinv vdd is x_cs ib_half inversion_mirror
 xsteer vdd 0 ref ib_dac d7 d6 d5 d4 d3 d2 d1 d0 db7 db6 db5 db4 db3 db2 db1 db0
 + x dump gate b7 b6 b5 b4 b3 b2 b1 b0 bref bh is s1_b s34 s34_b s56 s1 dac_steer
 xarray 0 gate b7 b6 b5 b4 b3 b2 b1 b0 bref bh dac_array

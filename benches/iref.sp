@@ -20,7 +20,7 @@ CREF     iref_in  0        1p
 * Device under test
 * ----------------------------------------------------------------------------
 XDUT vhv 0 iref_in iref_out ib_sense ib_ref ib_cas ib_sub ib_comp ib_dac
-+    iref_source
++    ib_half iref_source
 
 * ----------------------------------------------------------------------------
 * Loads
@@ -57,9 +57,12 @@ VDAC     ib_dac   dac_d    0
 XMDAC1   dac_d    dac_d    0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 +        ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* half-bias diode of the inversion mirror
+VHALF    0        ib_half  {0.6-vdd}
+
 .control
 save v(vhv) v(iref_out) v(iref_in) v(xdut.pcas) v(xdut.out_mid) i(vout) i(vhv)
-+    i(vsense) i(vrefd) i(vcas) i(vsub) i(vcomp) i(vdac)
++    i(vsense) i(vrefd) i(vcas) i(vsub) i(vcomp) i(vdac) i(vhalf)
 +    v(ib_sense) v(ib_ref) v(ib_cas) v(ib_comp) v(ib_dac)
 
 * operating point with the output at 2.5 V
@@ -74,6 +77,7 @@ let ib_sub_na    = i(vsub)*1e9
 let ib_cas_na    = i(vcas)*1e9
 let ib_comp_na   = i(vcomp)*1e9
 let ib_dac_na    = i(vdac)*1e9
+let ib_half_na   = i(vhalf)*1e9
 let supply_na    = supply*1e9
 let unit_vds_mv  = mid_drop*1000
 let gate_v       = v(iref_in)
@@ -85,6 +89,7 @@ echo "ib_sub_na = $&ib_sub_na"
 echo "ib_cas_na = $&ib_cas_na"
 echo "ib_comp_na = $&ib_comp_na"
 echo "ib_dac_na = $&ib_dac_na"
+echo "ib_half_na = $&ib_half_na"
 echo "vhv_current_na = $&supply_na"
 echo "unit_vds_mv = $&unit_vds_mv"
 echo "gate_v = $&gate_v"

@@ -32,7 +32,7 @@ vs56b   s56_b    0  0
 * ----------------------------------------------------------------------------
 * Front end with bench displacement currents
 * ----------------------------------------------------------------------------
-xiref   vhv 0 iref_in iref ib_sense ib_ref ib_cas ref ib_comp ib_dac iref_source
+xiref   vhv 0 iref_in iref ib_sense ib_ref ib_cas ref ib_comp ib_dac ib_half iref_source
 xsc     vhv vdd 0 iref top sense ib_sense ib_ref ib_cas
 +       s1 s1_b s2 s2_b s34 s34_b s56 s56_b is_sc ir_sc ref_sc sc_interface
 rtop    top      0  1g
@@ -42,7 +42,7 @@ icopy2  0        xsc.cr_bottom 7.88n
 * ammeters on every copy output
 vis     is_sc    is    0
 vrefsc  ref_sc   ref   0
-xinv    vdd is x_inv inversion_mirror
+xinv    vdd is x_inv ib_half inversion_mirror
 
 * x held at the comparator's reset level
 vxinv   x_inv    x     0
@@ -72,6 +72,8 @@ set num_threads=1
 * op1 at Cs = 5 pF, op2 and op3 with one diode current raised by 2 nA, op4
 * to op6 at the diode currents of the signal table for 1.5, 5 and 20 pF.
 op
+let half_p1 = @m.xinv.xmp1c.msky130_fd_pr__pfet_01v8[id]
+let half_p2 = @m.xinv.xmp2c.msky130_fd_pr__pfet_01v8[id]
 alter icopy1 dc = 41.38e-9
 op
 alter icopy1 dc = 39.38e-9
@@ -99,6 +101,9 @@ let gain_m2c    = (op1.i(vrefsc) - op3.i(vrefsc))/step/0.5
 let gain_inv    = (op2.i(vxinv) - op1.i(vxinv))/(op1.i(vis) - op2.i(vis))
 let gain_return = (op2.i(vbref) - op1.i(vbref))/32*512/((op1.i(vrefdac) - op2.i(vrefdac))*2)
 let bend_lsb    = 32*abs(gain_m1c - gain_m2c)/((gain_m1c + gain_m2c)/2)
+let half_pct    = 100*(op1.half_p2 - op1.half_p1)/op1.half_p1
+let half_na     = op1.half_p1*1e9
+let offset_lsb  = (op1.i(vxinv) + gain_inv*op1.i(vis))/(op1.i(vbref)/32)
 let m1b_pct     = 100*(gain_m1b - 1)
 let m1c_pct     = 100*(gain_m1c - 1)
 let m2b_pct     = 100*(gain_m2b - 1)
@@ -112,6 +117,9 @@ echo "gain_m2c_pct = $&m2c_pct"
 echo "gain_inv_pct = $&inv_pct"
 echo "gain_return_pct = $&return_pct"
 echo "bend_lsb = $&bend_lsb"
+echo "half_na = $&half_na"
+echo "half_mismatch_pct = $&half_pct"
+echo "offset_inv_lsb = $&offset_lsb"
 
 * ----------------------------------------------------------------------------
 * Untrimmed held code at the three electrodes

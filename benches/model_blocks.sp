@@ -53,7 +53,7 @@ rs56b   s56b_src s56_b  10k
 * ----------------------------------------------------------------------------
 * Front end with bench displacement currents
 * ----------------------------------------------------------------------------
-xiref   vhv 0 iref_in iref_out ib_sense ib_ref ib_cas ref ib_comp ib_dac iref_source
+xiref   vhv 0 iref_in iref_out ib_sense ib_ref ib_cas ref ib_comp ib_dac ib_half iref_source
 viout   iref_out iref 0
 xsc     vhv vdd 0 iref top sense ib_sense ib_ref ib_cas
 +       s1 s1_b s2 s2_b s34 s34_b s56 s56_b is_sc ir_sc ref_sc sc_interface
@@ -68,7 +68,7 @@ icopy2  0        xsc.cr_bottom  dc {icr}
 * ammeters on the copies
 vis     is_sc    is     0
 vrefsc  ref_sc   ref    0
-xinv    vdd is x_inv inversion_mirror
+xinv    vdd is x_inv ib_half inversion_mirror
 vxinv   x_inv    x      0
 vxir    x        ir_sc  0
 

@@ -9,12 +9,12 @@
 + comp
 
 * bias
-xiref vhv vss iref_in iref ib_sense ib_ref ib_cas ref ib_comp ib_dac iref_source
+xiref vhv vss iref_in iref ib_sense ib_ref ib_cas ref ib_comp ib_dac ib_half iref_source
 
 * capacitance-to-current front end
 xsc vhv vdd vss iref top sense ib_sense ib_ref ib_cas
 + s1 s1_b s2 s2_b s34 s34_b s56 s56_b is x ref sc_interface
-xinv vdd is x inversion_mirror
+xinv vdd is x ib_half inversion_mirror
 
 * ratiometric DAC
 xsteer vdd vss ref ib_dac d7 d6 d5 d4 d3 d2 d1 d0 db7 db6 db5 db4 db3 db2 db1 db0

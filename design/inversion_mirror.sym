@@ -19,3 +19,6 @@ T {in} -95 -6 0 0 0.2 0.2 {}
 B 5 117.5 17.5 122.5 22.5 {name=out dir=out}
 L 4 120 20 100 20 {}
 T {out} 95 14 0 1 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=ib_half dir=in}
+L 4 -120 20 -100 20 {}
+T {ib_half} -95 14 0 0 0.2 0.2 {}

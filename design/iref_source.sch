@@ -427,3 +427,26 @@ format="@name @pinlist @value"}
 C {lab_pin.sym} 520 1270 0 1 {name=l107 sig_type=std_logic lab=ib_dac}
 C {lab_pin.sym} 520 1330 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {wire load estimate} 580 1340 0 0 0.25 0.25 {}
+C {opin.sym} -400 300 0 0 {name=p11 lab=ib_half}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 1300 0 0 {name=MN_half
+model=nfet_g5v0d10v5
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=1.5
+L=4
+nf=1
+ad=0.435
+as=0.435
+pd=3.58
+ps=3.58}
+C {lab_pin.sym} 1060 1270 0 1 {name=l109 sig_type=std_logic lab=ib_half}
+C {lab_pin.sym} 1020 1300 0 0 {name=l110 sig_type=std_logic lab=sink_gate}
+C {lab_pin.sym} 1060 1330 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1300 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {about 3.4 nA, so P1 and P2 at twice that take a little over half of Ib/2: their own mismatch then costs less than the rest left in the mirror, and the mirror never runs dry} 1100 1340 0 0 0.25 0.25 {}
+C {capa.sym} 1560 1300 0 0 {name=Cw_half
+value=20f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 1560 1270 0 1 {name=l113 sig_type=std_logic lab=ib_half}
+C {lab_pin.sym} 1560 1330 0 1 {name=l114 sig_type=std_logic lab=vss}
+T {wire load estimate} 1620 1340 0 0 0.25 0.25 {}

@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 180 {}
+B 4 -100 -20 100 200 {}
 T {@symname} -90 -40 0 0 0.3 0.3 {}
-T {@name} -90 185 0 0 0.25 0.25 {}
+T {@name} -90 205 0 0 0.25 0.25 {}
 B 5 117.5 -2.5 122.5 2.5 {name=vhv dir=inout}
 L 4 120 0 100 0 {}
 T {vhv} 95 -6 0 1 0.2 0.2 {}
@@ -40,3 +40,6 @@ T {ib_comp} 95 134 0 1 0.2 0.2 {}
 B 5 117.5 157.5 122.5 162.5 {name=ib_dac dir=out}
 L 4 120 160 100 160 {}
 T {ib_dac} 95 154 0 1 0.2 0.2 {}
+B 5 117.5 177.5 122.5 182.5 {name=ib_half dir=out}
+L 4 120 180 100 180 {}
+T {ib_half} 95 174 0 1 0.2 0.2 {}
