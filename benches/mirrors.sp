@@ -72,8 +72,8 @@ set num_threads=1
 * op1 at Cs = 5 pF, op2 and op3 with one diode current raised by 2 nA, op4
 * to op6 at the diode currents of the signal table for 1.5, 5 and 20 pF.
 op
-let half_p1 = @m.xinv.xmp1c.msky130_fd_pr__pfet_01v8[id]
-let half_p2 = @m.xinv.xmp2c.msky130_fd_pr__pfet_01v8[id]
+let half_p1 = @m.xinv.xmp1c.msky130_fd_pr__pfet_01v8_lvt[id]
+let half_p2 = @m.xinv.xmp2c.msky130_fd_pr__pfet_01v8_lvt[id]
 alter icopy1 dc = 41.38e-9
 op
 alter icopy1 dc = 39.38e-9
