@@ -443,7 +443,7 @@ C {lab_pin.sym} 1060 1270 0 1 {name=l109 sig_type=std_logic lab=ib_half}
 C {lab_pin.sym} 1020 1300 0 0 {name=l110 sig_type=std_logic lab=sink_gate}
 C {lab_pin.sym} 1060 1330 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 1300 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {about 3.4 nA, so P1 and P2 at twice that take a little over half of Ib/2: their own mismatch then costs less than the rest left in the mirror, and the mirror never runs dry} 1100 1340 0 0 0.25 0.25 {}
+T {about 3.7 nA at tt, so P1 and P2 at twice that take about 60 % of Ib/2: their own mismatch then costs less than the rest left in the mirror, and the mirror never runs dry} 1100 1340 0 0 0.25 0.25 {}
 C {capa.sym} 1560 1300 0 0 {name=Cw_half
 value=20f
 format="@name @pinlist @value"}
