@@ -11,7 +11,7 @@ vhv     vhv     0       {vhv}
 iref    iref_in 0       51.2n
 rref    iref_in 0       10g
 cref    iref_in 0       1p
-xiref   vhv 0 iref_in iref ib_sense ib_ref ib_cas ref_sc ib_comp ib_dac iref_source
+xiref   vhv vdd 0 iref_in iref ib_sense ib_ref ib_cas ref_sc ib_comp ib_dac iref_source
 
 * ----------------------------------------------------------------------------
 * Front end with its held copies on ref

@@ -50,7 +50,7 @@ RS2B     s2b_src  s2_b     10k
 IREFA    iref_in_a 0       51.2n
 RREFA    iref_in_a 0       1g
 CREFA    iref_in_a 0       1p
-XIREFA   vhv 0 iref_in_a iref_a ib_sense_a ib_ref_a ib_cas_a ref_a
+XIREFA   vhv vdd 0 iref_in_a iref_a ib_sense_a ib_ref_a ib_cas_a ref_a
 +        ib_comp_a ib_dac_a iref_source
 XSCA     vhv vdd 0 iref_a top_a sense_a ib_sense_a ib_ref_a ib_cas_a
 +        s1 s1_b s2 s2_b s34 s34_b s56 s56_b is_a ir_a ref_a sc_interface
@@ -73,7 +73,7 @@ XDACA    ib_dac_a ib_dac_a 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 IREFB    iref_in_b 0       51.2n
 RREFB    iref_in_b 0       1g
 CREFB    iref_in_b 0       1p
-XIREFB   vhv 0 iref_in_b iref_b ib_sense_b ib_ref_b ib_cas_b ref_b
+XIREFB   vhv vdd 0 iref_in_b iref_b ib_sense_b ib_ref_b ib_cas_b ref_b
 +        ib_comp_b ib_dac_b iref_source
 XSCB     vhv vdd 0 iref_b top_b sense_b ib_sense_b ib_ref_b ib_cas_b
 +        s1 s1_b s2 s2_b s34 s34_b s56 s56_b is_b ir_b ref_b sc_interface

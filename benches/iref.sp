@@ -19,7 +19,7 @@ CREF     iref_in  0        1p
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-XDUT vhv 0 iref_in iref_out ib_sense ib_ref ib_cas ib_sub ib_comp ib_dac
+XDUT vhv vdd 0 iref_in iref_out ib_sense ib_ref ib_cas ib_sub ib_comp ib_dac
 +    iref_source
 
 * ----------------------------------------------------------------------------
@@ -58,14 +58,15 @@ XMDAC1   dac_d    dac_d    0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
 +        ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
-save v(vhv) v(iref_out) v(iref_in) v(xdut.pcas) v(xdut.out_mid) i(vout) i(vhv)
+save v(vhv) v(iref_out) v(iref_in) v(xdut.pcas) v(xdut.out_mid) i(vout) i(vhv) i(vdd)
 +    i(vsense) i(vrefd) i(vcas) i(vsub) i(vcomp) i(vdac)
-+    v(ib_sense) v(ib_ref) v(ib_cas) v(ib_comp) v(ib_dac)
++    v(ib_sense) v(ib_ref) v(ib_cas) v(ib_comp) v(ib_dac) v(ib_sub) v(vdd)
 
 * operating point with the output at 2.5 V
 op
 let iout     = i(vout)
 let supply   = -i(vhv)
+let supply_lv = -i(vdd)
 let mid_drop = v(vhv) - v(xdut.out_mid)
 let iout_na      = iout*1e9
 let ib_sense_na  = i(vsense)*1e9
@@ -75,6 +76,7 @@ let ib_cas_na    = i(vcas)*1e9
 let ib_comp_na   = i(vcomp)*1e9
 let ib_dac_na    = i(vdac)*1e9
 let supply_na    = supply*1e9
+let supply_lv_na = supply_lv*1e9
 let unit_vds_mv  = mid_drop*1000
 let gate_v       = v(iref_in)
 let pcas_v       = v(xdut.pcas)
@@ -86,6 +88,7 @@ echo "ib_cas_na = $&ib_cas_na"
 echo "ib_comp_na = $&ib_comp_na"
 echo "ib_dac_na = $&ib_dac_na"
 echo "vhv_current_na = $&supply_na"
+echo "vdd_current_na = $&supply_lv_na"
 echo "unit_vds_mv = $&unit_vds_mv"
 echo "gate_v = $&gate_v"
 echo "pcas_v = $&pcas_v"
@@ -126,5 +129,39 @@ let headroom_mv   = 1000*(top - compliance)
 echo "compliance_v = $&compliance"
 echo "compliance_headroom_mv = $&headroom_mv"
 echo "low_end_error_pct = $&low_error_pct"
+
+* ib_sub swept upwards from ref's level; the 1.8 V copies must stay within
+* 0.5 % up to the copy headroom below vdd
+dc vsub 0 2 0.005
+let isub   = i(vsub)
+let vsubs  = v(ib_sub)
+let rail   = v(vdd)[0]
+let nom    = 0
+let index  = 0
+let count  = length(vsubs)
+while index < count
+  if vsubs[index] < rail - 0.4995
+    let nom   = isub[index]
+    let start = index
+  end
+  let index = index + 1
+end
+let copy_top = -1
+let index  = start
+let inside = 1
+while index < count
+  if vsubs[index] > rail
+    let inside = 0
+  end
+  if abs(isub[index] - nom) > 0.005*nom
+    let inside = 0
+  end
+  if inside > 0
+    let copy_top = vsubs[index]
+  end
+  let index = index + 1
+end
+let copy_headroom_mv = 1000*(rail - copy_top)
+echo "copy_headroom_mv = $&copy_headroom_mv"
 .endc
 .end

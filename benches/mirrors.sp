@@ -32,7 +32,7 @@ vs56b   s56_b    0  0
 * ----------------------------------------------------------------------------
 * Front end with bench displacement currents
 * ----------------------------------------------------------------------------
-xiref   vhv 0 iref_in iref ib_sense ib_ref ib_cas ref ib_comp ib_dac iref_source
+xiref   vhv vdd 0 iref_in iref ib_sense ib_ref ib_cas ref ib_comp ib_dac iref_source
 xsc     vhv vdd 0 iref top sense ib_sense ib_ref ib_cas
 +       s1 s1_b s2 s2_b s34 s34_b s56 s56_b is_sc ir_sc ref_sc sc_interface
 rtop    top      0  1g

@@ -53,7 +53,7 @@ rs56b   s56b_src s56_b  10k
 * ----------------------------------------------------------------------------
 * Front end with bench displacement currents
 * ----------------------------------------------------------------------------
-xiref   vhv 0 iref_in iref_out ib_sense ib_ref ib_cas ref ib_comp ib_dac iref_source
+xiref   vhv vdd 0 iref_in iref_out ib_sense ib_ref ib_cas ref ib_comp ib_dac iref_source
 viout   iref_out iref 0
 xsc     vhv vdd 0 iref top sense ib_sense ib_ref ib_cas
 +       s1 s1_b s2 s2_b s34 s34_b s56 s56_b is_sc ir_sc ref_sc sc_interface

@@ -14,7 +14,7 @@ xfix vdd 0 iref_in top sense comp
 + phi0 phi1 phi2 phi34 cmp_rst nc7 nc6 nc5 nc4 nc3 nc2 nc1 nc0
 + code7 code6 code5 code4 code3 code2 code1 code0 valid cdc_fixture cs={cs}
 
-xiref vhv 0 iref_in iref ib_sense ib_ref ib_cas ref_sc ib_comp ib_dac iref_source
+xiref vhv vdd 0 iref_in iref ib_sense ib_ref ib_cas ref_sc ib_comp ib_dac iref_source
 xsc vhv vdd 0 iref top sense ib_sense ib_ref ib_cas
 + s1 s1_b s2 s2_b s34 s34_b s56 s56_b is x ref_sc sc_interface
 xinv vdd is x inversion_mirror

@@ -9,7 +9,7 @@
 + comp
 
 * bias
-xiref vhv vss iref_in iref ib_sense ib_ref ib_cas ref ib_comp ib_dac iref_source
+xiref vhv vdd vss iref_in iref ib_sense ib_ref ib_cas ref ib_comp ib_dac iref_source
 
 * capacitance-to-current front end
 xsc vhv vdd vss iref top sense ib_sense ib_ref ib_cas

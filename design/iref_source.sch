@@ -79,198 +79,150 @@ C {lab_pin.sym} 1540 0 0 0 {name=l14 sig_type=std_logic lab=pcas_out}
 C {lab_pin.sym} 1580 -30 0 1 {name=l15 sig_type=std_logic lab=out_mid}
 C {lab_pin.sym} 1580 0 0 1 {name=l16 sig_type=std_logic lab=out_mid}
 T {own well, no body effect; L 2 um: 0.24 V or more below threshold, so the units keep 0.16 V or more; its drain-gate overlap carries the top plate ramp into pcas_out} 1620 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 0 0 0 {name=MU_sense[29:0]
-model=pfet_g5v0d10v5
+C {sky130_fd_pr/pfet_01v8.sym} 2080 0 0 0 {name=MU_sense[29:0]
+model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=2
-L=8
+W=4
+L=10
 nf=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58}
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58}
 C {lab_pin.sym} 2100 30 0 1 {name=l17 sig_type=std_logic lab=sense_mid}
-C {lab_pin.sym} 2060 0 0 0 {name=l18 sig_type=std_logic lab=iref_in}
-C {lab_pin.sym} 2100 -30 0 1 {name=l19 sig_type=std_logic lab=vhv}
-C {lab_pin.sym} 2100 0 0 1 {name=l20 sig_type=std_logic lab=vhv}
-T {30 units, 24 nA of Ib into the sense diode} 2140 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 0 0 0 {name=MC_sense
-model=pfet_g5v0d10v5
+C {lab_pin.sym} 2060 0 0 0 {name=l18 sig_type=std_logic lab=lv_gate}
+C {lab_pin.sym} 2100 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
+T {30 units, 24 nA of Ib into the sense diode; W 4 um L 10 um for 0.3 % sigma of the copy} 2140 40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MC_sense[29:0]
+model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=20
+W=0.42
 L=1
-nf=3
-ad=3.8667
-as=3.8667
-pd=27.8267
-ps=27.8267}
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42}
 C {lab_pin.sym} 2620 30 0 1 {name=l21 sig_type=std_logic lab=ib_sense}
-C {lab_pin.sym} 2580 0 0 0 {name=l22 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 2580 0 0 0 {name=l22 sig_type=std_logic lab=lv_cas}
 C {lab_pin.sym} 2620 -30 0 1 {name=l23 sig_type=std_logic lab=sense_mid}
 C {lab_pin.sym} 2620 0 0 1 {name=l24 sig_type=std_logic lab=sense_mid}
-T {own well, no body effect; L 1 um, so its drop leaves the units 0.11 V or more} 2660 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 260 0 0 {name=MU_ref[29:0]
-model=pfet_g5v0d10v5
+T {one narrow unit per mirror unit, own well: W 0.42 um sits about 0.13 V below the wide units in threshold, so the units keep 0.16 V or more at slow} 2660 40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MU_ref[29:0]
+model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=2
-L=8
+W=4
+L=10
 nf=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58}
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58}
 C {lab_pin.sym} 20 290 0 1 {name=l25 sig_type=std_logic lab=ref_mid}
-C {lab_pin.sym} -20 260 0 0 {name=l26 sig_type=std_logic lab=iref_in}
-C {lab_pin.sym} 20 230 0 1 {name=l27 sig_type=std_logic lab=vhv}
-C {lab_pin.sym} 20 260 0 1 {name=l28 sig_type=std_logic lab=vhv}
-T {30 units, Ib into the Cr diode, sets Cr-branch settling at 20 pF} 60 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 260 0 0 {name=MC_ref
-model=pfet_g5v0d10v5
+C {lab_pin.sym} -20 260 0 0 {name=l26 sig_type=std_logic lab=lv_gate}
+C {lab_pin.sym} 20 230 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 260 0 1 {name=l28 sig_type=std_logic lab=vdd}
+T {30 units, Ib into the Cr diode, sets Cr-branch settling at 20 pF; 0.3 % sigma} 60 300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 260 0 0 {name=MC_ref[29:0]
+model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=20
+W=0.42
 L=1
-nf=3
-ad=3.8667
-as=3.8667
-pd=27.8267
-ps=27.8267}
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42}
 C {lab_pin.sym} 540 290 0 1 {name=l29 sig_type=std_logic lab=ib_ref}
-C {lab_pin.sym} 500 260 0 0 {name=l30 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 500 260 0 0 {name=l30 sig_type=std_logic lab=lv_cas}
 C {lab_pin.sym} 540 230 0 1 {name=l31 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} 540 260 0 1 {name=l32 sig_type=std_logic lab=ref_mid}
-T {own well, no body effect; L 1 um, so its drop leaves the units 0.11 V or more} 580 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 260 0 0 {name=MU_sub[29:0]
-model=pfet_g5v0d10v5
+T {one narrow unit per mirror unit, own well: W 0.42 um sits about 0.13 V below the wide units in threshold, so the units keep 0.16 V or more at slow} 580 300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 260 0 0 {name=MU_sub[29:0]
+model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=2
-L=8
+W=4
+L=10
 nf=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58}
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58}
 C {lab_pin.sym} 1060 290 0 1 {name=l33 sig_type=std_logic lab=sub_mid}
-C {lab_pin.sym} 1020 260 0 0 {name=l34 sig_type=std_logic lab=iref_in}
-C {lab_pin.sym} 1060 230 0 1 {name=l35 sig_type=std_logic lab=vhv}
-C {lab_pin.sym} 1060 260 0 1 {name=l36 sig_type=std_logic lab=vhv}
-T {30 units, Ib taken back at ref} 1100 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 260 0 0 {name=MC_sub
-model=pfet_g5v0d10v5
+C {lab_pin.sym} 1020 260 0 0 {name=l34 sig_type=std_logic lab=lv_gate}
+C {lab_pin.sym} 1060 230 0 1 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 260 0 1 {name=l36 sig_type=std_logic lab=vdd}
+T {30 units, Ib taken back at ref; 0.3 % sigma} 1100 300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 260 0 0 {name=MC_sub[29:0]
+model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=20
+W=0.42
 L=1
-nf=3
-ad=3.8667
-as=3.8667
-pd=27.8267
-ps=27.8267}
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42}
 C {lab_pin.sym} 1580 290 0 1 {name=l37 sig_type=std_logic lab=ib_sub}
-C {lab_pin.sym} 1540 260 0 0 {name=l38 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 1540 260 0 0 {name=l38 sig_type=std_logic lab=lv_cas}
 C {lab_pin.sym} 1580 230 0 1 {name=l39 sig_type=std_logic lab=sub_mid}
 C {lab_pin.sym} 1580 260 0 1 {name=l40 sig_type=std_logic lab=sub_mid}
-T {own well, no body effect; L 1 um, so its drop leaves the units 0.11 V or more} 1620 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 260 0 0 {name=MU_cas[4:0]
-model=pfet_g5v0d10v5
+T {one narrow unit per mirror unit, own well: W 0.42 um sits about 0.13 V below the wide units in threshold, so the units keep 0.16 V or more at slow} 1620 300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 260 0 0 {name=MU_cas[4:0]
+model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=2
-L=8
+W=4
+L=10
 nf=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58}
-C {lab_pin.sym} 2100 290 0 1 {name=l41 sig_type=std_logic lab=cas_mid}
-C {lab_pin.sym} 2060 260 0 0 {name=l42 sig_type=std_logic lab=iref_in}
-C {lab_pin.sym} 2100 230 0 1 {name=l43 sig_type=std_logic lab=vhv}
-C {lab_pin.sym} 2100 260 0 1 {name=l44 sig_type=std_logic lab=vhv}
-T {5 units, NMOS cascode bias} 2140 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 260 0 0 {name=MC_cas
-model=pfet_g5v0d10v5
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58}
+C {lab_pin.sym} 2100 290 0 1 {name=l41 sig_type=std_logic lab=ib_cas}
+C {lab_pin.sym} 2060 260 0 0 {name=l42 sig_type=std_logic lab=lv_gate}
+C {lab_pin.sym} 2100 230 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 260 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {5 units, NMOS cascode bias; a diode load, so no cascode} 2140 300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=MU_comp[24:0]
+model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=20
-L=1
-nf=3
-ad=3.8667
-as=3.8667
-pd=27.8267
-ps=27.8267}
-C {lab_pin.sym} 2620 290 0 1 {name=l45 sig_type=std_logic lab=ib_cas}
-C {lab_pin.sym} 2580 260 0 0 {name=l46 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 2620 230 0 1 {name=l47 sig_type=std_logic lab=cas_mid}
-C {lab_pin.sym} 2620 260 0 1 {name=l48 sig_type=std_logic lab=cas_mid}
-T {own well, no body effect; L 1 um, so its drop leaves the units 0.11 V or more} 2660 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 520 0 0 {name=MU_comp[24:0]
-model=pfet_g5v0d10v5
-spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=2
-L=8
+W=4
+L=10
 nf=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58}
-C {lab_pin.sym} 20 550 0 1 {name=l49 sig_type=std_logic lab=comp_mid}
-C {lab_pin.sym} -20 520 0 0 {name=l50 sig_type=std_logic lab=iref_in}
-C {lab_pin.sym} 20 490 0 1 {name=l51 sig_type=std_logic lab=vhv}
-C {lab_pin.sym} 20 520 0 1 {name=l52 sig_type=std_logic lab=vhv}
-T {25 units, comparator starve} 60 560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 520 0 0 {name=MC_comp
-model=pfet_g5v0d10v5
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58}
+C {lab_pin.sym} 20 550 0 1 {name=l49 sig_type=std_logic lab=ib_comp}
+C {lab_pin.sym} -20 520 0 0 {name=l50 sig_type=std_logic lab=lv_gate}
+C {lab_pin.sym} 20 490 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 520 0 1 {name=l52 sig_type=std_logic lab=vdd}
+T {25 units, comparator starve; a diode load, so no cascode} 60 560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 520 0 0 {name=MU_dac[9:0]
+model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=100
-L=1
-nf=13
-ad=15.6154
-as=15.6154
-pd=111.752
-ps=111.752}
-C {lab_pin.sym} 540 550 0 1 {name=l53 sig_type=std_logic lab=ib_comp}
-C {lab_pin.sym} 500 520 0 0 {name=l54 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 540 490 0 1 {name=l55 sig_type=std_logic lab=comp_mid}
-C {lab_pin.sym} 540 520 0 1 {name=l56 sig_type=std_logic lab=comp_mid}
-T {own well, no body effect; L 1 um, so its drop leaves the units 0.11 V or more} 580 560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 520 0 0 {name=MU_dac[9:0]
-model=pfet_g5v0d10v5
-spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=2
-L=8
+W=4
+L=10
 nf=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58}
-C {lab_pin.sym} 1060 550 0 1 {name=l57 sig_type=std_logic lab=dac_mid}
-C {lab_pin.sym} 1020 520 0 0 {name=l58 sig_type=std_logic lab=iref_in}
-C {lab_pin.sym} 1060 490 0 1 {name=l59 sig_type=std_logic lab=vhv}
-C {lab_pin.sym} 1060 520 0 1 {name=l60 sig_type=std_logic lab=vhv}
-T {10 units, DAC beta helper} 1100 560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 520 0 0 {name=MC_dac
-model=pfet_g5v0d10v5
-spiceprefix=X
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=40
-L=1
-nf=5
-ad=6.96
-as=6.96
-pd=49.74
-ps=49.74}
-C {lab_pin.sym} 1580 550 0 1 {name=l61 sig_type=std_logic lab=ib_dac}
-C {lab_pin.sym} 1540 520 0 0 {name=l62 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 1580 490 0 1 {name=l63 sig_type=std_logic lab=dac_mid}
-C {lab_pin.sym} 1580 520 0 1 {name=l64 sig_type=std_logic lab=dac_mid}
-T {own well, no body effect; L 1 um, so its drop leaves the units 0.11 V or more} 1620 560 0 0 0.25 0.25 {}
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58}
+C {lab_pin.sym} 1060 550 0 1 {name=l57 sig_type=std_logic lab=ib_dac}
+C {lab_pin.sym} 1020 520 0 0 {name=l58 sig_type=std_logic lab=lv_gate}
+C {lab_pin.sym} 1060 490 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 520 0 1 {name=l60 sig_type=std_logic lab=vdd}
+T {10 units, DAC beta helper; a diode load, so no cascode} 1100 560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 520 0 0 {name=MU_bias[1:0]
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -427,3 +379,182 @@ format="@name @pinlist @value"}
 C {lab_pin.sym} 520 1270 0 1 {name=l107 sig_type=std_logic lab=ib_dac}
 C {lab_pin.sym} 520 1330 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {wire load estimate} 580 1340 0 0 0.25 0.25 {}
+C {iopin.sym} -400 300 0 0 {name=p11 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2080 1300 0 0 {name=MN_copy[3:0]
+model=nfet_g5v0d10v5
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=4
+L=16
+nf=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58}
+C {lab_pin.sym} 2100 1270 0 1 {name=l109 sig_type=std_logic lab=copy_mid}
+C {lab_pin.sym} 2060 1300 0 0 {name=l110 sig_type=std_logic lab=lv_ref}
+C {lab_pin.sym} 2100 1330 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 1300 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {copy of MN_lv_ref into the 1.8 V diode, under the same cascode} 2140 1340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1300 0 0 {name=MU_lv[3:0]
+model=pfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=4
+L=10
+nf=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58}
+C {lab_pin.sym} 2620 1330 0 1 {name=l113 sig_type=std_logic lab=lv_mid}
+C {lab_pin.sym} 2580 1300 0 0 {name=l114 sig_type=std_logic lab=lv_gate}
+C {lab_pin.sym} 2620 1270 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 1300 0 1 {name=l116 sig_type=std_logic lab=vdd}
+T {4 units, 1.8 V diode; sets the level of every copy} 2660 1340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=MC_lv[3:0]
+model=pfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.42
+L=1
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42}
+C {lab_pin.sym} 20 1590 0 1 {name=l117 sig_type=std_logic lab=lv_gate}
+C {lab_pin.sym} -20 1560 0 0 {name=l118 sig_type=std_logic lab=lv_cas}
+C {lab_pin.sym} 20 1530 0 1 {name=l119 sig_type=std_logic lab=lv_mid}
+C {lab_pin.sym} 20 1560 0 1 {name=l120 sig_type=std_logic lab=lv_mid}
+T {own well, same density as the copies' cascodes, so the diode units sit at the copies' drain voltage} 60 1600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1560 0 0 {name=MP_lv_cas
+model=pfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=4
+L=10
+nf=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58}
+C {lab_pin.sym} 540 1590 0 1 {name=l121 sig_type=std_logic lab=lv_cas}
+C {lab_pin.sym} 500 1560 0 0 {name=l122 sig_type=std_logic lab=lv_cas}
+C {lab_pin.sym} 540 1530 0 1 {name=l123 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 1560 0 1 {name=l124 sig_type=std_logic lab=vdd}
+T {cascode gate diode, one mirror unit at three times the units' density} 580 1600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 1560 0 0 {name=MN_lv_sink[1:0]
+model=nfet_g5v0d10v5
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=4
+L=16
+nf=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58}
+C {lab_pin.sym} 1060 1530 0 1 {name=l125 sig_type=std_logic lab=lv_cas}
+C {lab_pin.sym} 1020 1560 0 0 {name=l126 sig_type=std_logic lab=lv_ref}
+C {lab_pin.sym} 1060 1590 0 1 {name=l127 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1560 0 1 {name=l128 sig_type=std_logic lab=vss}
+T {half of MN_copy} 1100 1600 0 0 0.25 0.25 {}
+C {capa.sym} 1560 1560 0 0 {name=Cw_lv_gate
+value=60f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 1560 1530 0 1 {name=l129 sig_type=std_logic lab=lv_gate}
+C {lab_pin.sym} 1560 1590 0 1 {name=l130 sig_type=std_logic lab=vss}
+T {wire load estimate, the line runs along all 134 units} 1620 1600 0 0 0.25 0.25 {}
+C {capa.sym} 2080 1560 0 0 {name=Cw_lv_cas
+value=20f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 2080 1530 0 1 {name=l131 sig_type=std_logic lab=lv_cas}
+C {lab_pin.sym} 2080 1590 0 1 {name=l132 sig_type=std_logic lab=vss}
+T {wire load estimate} 2140 1600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 1560 0 0 {name=MU_lv_ref[3:0]
+model=pfet_g5v0d10v5
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=2
+L=8
+nf=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58}
+C {lab_pin.sym} 2620 1590 0 1 {name=l133 sig_type=std_logic lab=lv_ref_top}
+C {lab_pin.sym} 2580 1560 0 0 {name=l134 sig_type=std_logic lab=iref_in}
+C {lab_pin.sym} 2620 1530 0 1 {name=l135 sig_type=std_logic lab=vhv}
+C {lab_pin.sym} 2620 1560 0 1 {name=l136 sig_type=std_logic lab=vhv}
+T {4 units of the reference units' size, about 3.5 nA; units of W 4 um L 16 um read 17 % apart from slow to fast} 2660 1600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1820 0 0 {name=MN_lv_ref[3:0]
+model=nfet_g5v0d10v5
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=4
+L=16
+nf=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58}
+C {lab_pin.sym} 20 1790 0 1 {name=l137 sig_type=std_logic lab=lv_ref_mid}
+C {lab_pin.sym} -20 1820 0 0 {name=l138 sig_type=std_logic lab=lv_ref}
+C {lab_pin.sym} 20 1850 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1820 0 1 {name=l140 sig_type=std_logic lab=vss}
+T {diode of the 1.8 V side's copy; L 16 um for about 2 % sigma against MN_copy} 60 1860 0 0 0.25 0.25 {}
+C {capa.sym} 520 1820 0 0 {name=Cw_lv_ref
+value=10f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 520 1790 0 1 {name=l141 sig_type=std_logic lab=lv_ref}
+C {lab_pin.sym} 520 1850 0 1 {name=l142 sig_type=std_logic lab=vss}
+T {wire load estimate} 580 1860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1820 0 0 {name=MN_lv_ref_cas
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=4
+L=1
+nf=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58}
+C {lab_pin.sym} 1060 1790 0 1 {name=l143 sig_type=std_logic lab=lv_ref}
+C {lab_pin.sym} 1020 1820 0 0 {name=l144 sig_type=std_logic lab=lv_ref}
+C {lab_pin.sym} 1060 1850 0 1 {name=l145 sig_type=std_logic lab=lv_ref_mid}
+C {lab_pin.sym} 1060 1820 0 1 {name=l146 sig_type=std_logic lab=vss}
+T {self-cascode on the shared gate: 1.8 V threshold and four times the density leave the L 16 um units about 0.2 V, so the copy no longer follows vdd} 1100 1860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1820 0 0 {name=MN_copy_cas
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=4
+L=1
+nf=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58}
+C {lab_pin.sym} 1580 1790 0 1 {name=l147 sig_type=std_logic lab=lv_gate}
+C {lab_pin.sym} 1540 1820 0 0 {name=l148 sig_type=std_logic lab=lv_ref}
+C {lab_pin.sym} 1580 1850 0 1 {name=l149 sig_type=std_logic lab=copy_mid}
+C {lab_pin.sym} 1580 1820 0 1 {name=l150 sig_type=std_logic lab=vss}
+T {same self-cascode as MN_lv_ref_cas} 1620 1860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 1820 0 0 {name=MC_lv_ref
+model=pfet_g5v0d10v5
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=20
+L=1
+nf=3
+ad=3.8667
+as=3.8667
+pd=27.8267
+ps=27.8267}
+C {lab_pin.sym} 2100 1850 0 1 {name=l151 sig_type=std_logic lab=lv_ref}
+C {lab_pin.sym} 2060 1820 0 0 {name=l152 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 2100 1790 0 1 {name=l153 sig_type=std_logic lab=lv_ref_top}
+C {lab_pin.sym} 2100 1820 0 1 {name=l154 sig_type=std_logic lab=lv_ref_top}
+T {own well; holds MU_lv_ref at the reference units' drain voltage, so the 1.8 V side's level follows the reference across corners} 2140 1860 0 0 0.25 0.25 {}

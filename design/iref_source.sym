@@ -13,6 +13,9 @@ T {@name} -90 185 0 0 0.25 0.25 {}
 B 5 117.5 -2.5 122.5 2.5 {name=vhv dir=inout}
 L 4 120 0 100 0 {}
 T {vhv} 95 -6 0 1 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=vdd dir=inout}
+L 4 -120 40 -100 40 {}
+T {vdd} -95 34 0 0 0.2 0.2 {}
 B 5 117.5 17.5 122.5 22.5 {name=vss dir=inout}
 L 4 120 20 100 20 {}
 T {vss} 95 14 0 1 0.2 0.2 {}
