@@ -443,7 +443,7 @@ C {lab_pin.sym} 540 1590 0 1 {name=l121 sig_type=std_logic lab=lv_cas}
 C {lab_pin.sym} 500 1560 0 0 {name=l122 sig_type=std_logic lab=lv_cas}
 C {lab_pin.sym} 540 1530 0 1 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 1560 0 1 {name=l124 sig_type=std_logic lab=vdd}
-T {cascode gate diode, one mirror unit at three times the units' density} 580 1600 0 0 0.25 0.25 {}
+T {cascode gate diode, one mirror unit at twice the units' density} 580 1600 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 1560 0 0 {name=MN_lv_sink[1:0]
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -525,7 +525,7 @@ C {lab_pin.sym} 1060 1790 0 1 {name=l143 sig_type=std_logic lab=lv_ref}
 C {lab_pin.sym} 1020 1820 0 0 {name=l144 sig_type=std_logic lab=lv_ref}
 C {lab_pin.sym} 1060 1850 0 1 {name=l145 sig_type=std_logic lab=lv_ref_mid}
 C {lab_pin.sym} 1060 1820 0 1 {name=l146 sig_type=std_logic lab=vss}
-T {self-cascode on the shared gate: 1.8 V threshold and four times the density leave the L 16 um units about 0.2 V, so the copy no longer follows vdd} 1100 1860 0 0 0.25 0.25 {}
+T {self-cascode on the shared gate: 1.8 V threshold and four times the density hold the L 16 um units' drains alike in diode and copy, so the copy does not follow lv_gate as vdd moves} 1100 1860 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 1820 0 0 {name=MN_copy_cas
 model=nfet_01v8
 spiceprefix=X
