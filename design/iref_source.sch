@@ -380,7 +380,7 @@ C {lab_pin.sym} 520 1270 0 1 {name=l107 sig_type=std_logic lab=ib_dac}
 C {lab_pin.sym} 520 1330 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {wire load estimate} 580 1340 0 0 0.25 0.25 {}
 C {iopin.sym} -400 300 0 0 {name=p11 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2080 1300 0 0 {name=MN_copy[3:0]
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2080 1300 0 0 {name=MN_copy[15:0]
 model=nfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -395,8 +395,8 @@ C {lab_pin.sym} 2100 1270 0 1 {name=l109 sig_type=std_logic lab=copy_mid}
 C {lab_pin.sym} 2060 1300 0 0 {name=l110 sig_type=std_logic lab=lv_ref}
 C {lab_pin.sym} 2100 1330 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2100 1300 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {copy of MN_lv_ref into the 1.8 V diode, under the same cascode} 2140 1340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 1300 0 0 {name=MU_lv[3:0]
+T {four times MN_lv_ref, 14 nA into the 1.8 V diode, under a cascode of the same density} 2140 1340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1300 0 0 {name=MU_lv[15:0]
 model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -411,8 +411,8 @@ C {lab_pin.sym} 2620 1330 0 1 {name=l113 sig_type=std_logic lab=lv_mid}
 C {lab_pin.sym} 2580 1300 0 0 {name=l114 sig_type=std_logic lab=lv_gate}
 C {lab_pin.sym} 2620 1270 0 1 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2620 1300 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {4 units, 1.8 V diode; sets the level of every copy} 2660 1340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=MC_lv[3:0]
+T {16 units, 1.8 V diode; sets the level of every copy. With 4 units, lv_gate took about 200 us to recover from the 3 mV dip that ib_sub gives when ref first falls from vdd, which spoiled the first conversion after a short reset} 2660 1340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=MC_lv[15:0]
 model=pfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -459,13 +459,13 @@ C {lab_pin.sym} 1060 1530 0 1 {name=l125 sig_type=std_logic lab=lv_cas}
 C {lab_pin.sym} 1020 1560 0 0 {name=l126 sig_type=std_logic lab=lv_ref}
 C {lab_pin.sym} 1060 1590 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 1560 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {half of MN_copy} 1100 1600 0 0 0.25 0.25 {}
+T {half of MN_lv_ref} 1100 1600 0 0 0.25 0.25 {}
 C {capa.sym} 1560 1560 0 0 {name=Cw_lv_gate
 value=60f
 format="@name @pinlist @value"}
 C {lab_pin.sym} 1560 1530 0 1 {name=l129 sig_type=std_logic lab=lv_gate}
 C {lab_pin.sym} 1560 1590 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {wire load estimate, the line runs along all 134 units} 1620 1600 0 0 0.25 0.25 {}
+T {wire load estimate, the line runs along all 146 units} 1620 1600 0 0 0.25 0.25 {}
 C {capa.sym} 2080 1560 0 0 {name=Cw_lv_cas
 value=20f
 format="@name @pinlist @value"}
@@ -530,18 +530,18 @@ C {sky130_fd_pr/nfet_01v8.sym} 1560 1820 0 0 {name=MN_copy_cas
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=4
+W=16
 L=1
 nf=1
-ad=1.16
-as=1.16
-pd=8.58
-ps=8.58}
+ad=4.64
+as=4.64
+pd=32.58
+ps=32.58}
 C {lab_pin.sym} 1580 1790 0 1 {name=l147 sig_type=std_logic lab=lv_gate}
 C {lab_pin.sym} 1540 1820 0 0 {name=l148 sig_type=std_logic lab=lv_ref}
 C {lab_pin.sym} 1580 1850 0 1 {name=l149 sig_type=std_logic lab=copy_mid}
 C {lab_pin.sym} 1580 1820 0 1 {name=l150 sig_type=std_logic lab=vss}
-T {same self-cascode as MN_lv_ref_cas} 1620 1860 0 0 0.25 0.25 {}
+T {same self-cascode as MN_lv_ref_cas, four times as wide} 1620 1860 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 1820 0 0 {name=MC_lv_ref
 model=pfet_g5v0d10v5
 spiceprefix=X
