@@ -395,7 +395,7 @@ C {lab_pin.sym} 2100 1270 0 1 {name=l109 sig_type=std_logic lab=copy_mid}
 C {lab_pin.sym} 2060 1300 0 0 {name=l110 sig_type=std_logic lab=lv_ref}
 C {lab_pin.sym} 2100 1330 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2100 1300 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {four times MN_lv_ref, 14 nA into the 1.8 V diode, under a cascode of the same density} 2140 1340 0 0 0.25 0.25 {}
+T {as MN_lv_ref, 14 nA into the 1.8 V diode, under a cascode of the same density} 2140 1340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 1300 0 0 {name=MU_lv[15:0]
 model=pfet_01v8
 spiceprefix=X
@@ -459,7 +459,7 @@ C {lab_pin.sym} 1060 1530 0 1 {name=l125 sig_type=std_logic lab=lv_cas}
 C {lab_pin.sym} 1020 1560 0 0 {name=l126 sig_type=std_logic lab=lv_ref}
 C {lab_pin.sym} 1060 1590 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 1560 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {half of MN_lv_ref} 1100 1600 0 0 0.25 0.25 {}
+T {an eighth of MN_lv_ref} 1100 1600 0 0 0.25 0.25 {}
 C {capa.sym} 1560 1560 0 0 {name=Cw_lv_gate
 value=60f
 format="@name @pinlist @value"}
@@ -472,7 +472,7 @@ format="@name @pinlist @value"}
 C {lab_pin.sym} 2080 1530 0 1 {name=l131 sig_type=std_logic lab=lv_cas}
 C {lab_pin.sym} 2080 1590 0 1 {name=l132 sig_type=std_logic lab=vss}
 T {wire load estimate} 2140 1600 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 1560 0 0 {name=MU_lv_ref[3:0]
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 1560 0 0 {name=MU_lv_ref[15:0]
 model=pfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -487,8 +487,8 @@ C {lab_pin.sym} 2620 1590 0 1 {name=l133 sig_type=std_logic lab=lv_ref_top}
 C {lab_pin.sym} 2580 1560 0 0 {name=l134 sig_type=std_logic lab=iref_in}
 C {lab_pin.sym} 2620 1530 0 1 {name=l135 sig_type=std_logic lab=vhv}
 C {lab_pin.sym} 2620 1560 0 1 {name=l136 sig_type=std_logic lab=vhv}
-T {4 units of the reference units' size, about 3.5 nA; units of W 4 um L 16 um read 17 % apart from slow to fast} 2660 1600 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1820 0 0 {name=MN_lv_ref[3:0]
+T {16 units of the reference units' size, about 14 nA; units of W 4 um L 16 um read 17 % apart from slow to fast} 2660 1600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1820 0 0 {name=MN_lv_ref[15:0]
 model=nfet_g5v0d10v5
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
@@ -503,7 +503,7 @@ C {lab_pin.sym} 20 1790 0 1 {name=l137 sig_type=std_logic lab=lv_ref_mid}
 C {lab_pin.sym} -20 1820 0 0 {name=l138 sig_type=std_logic lab=lv_ref}
 C {lab_pin.sym} 20 1850 0 1 {name=l139 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1820 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {diode of the 1.8 V side's copy; L 16 um for about 2 % sigma against MN_copy} 60 1860 0 0 0.25 0.25 {}
+T {diode of the 1.8 V side's copy; L 16 um for about 2 % sigma against MN_copy, 16 units so lv_ref charges within about 100 us of power-up} 60 1860 0 0 0.25 0.25 {}
 C {capa.sym} 520 1820 0 0 {name=Cw_lv_ref
 value=10f
 format="@name @pinlist @value"}
@@ -514,13 +514,13 @@ C {sky130_fd_pr/nfet_01v8.sym} 1040 1820 0 0 {name=MN_lv_ref_cas
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
-W=4
+W=16
 L=1
 nf=1
-ad=1.16
-as=1.16
-pd=8.58
-ps=8.58}
+ad=4.64
+as=4.64
+pd=32.58
+ps=32.58}
 C {lab_pin.sym} 1060 1790 0 1 {name=l143 sig_type=std_logic lab=lv_ref}
 C {lab_pin.sym} 1020 1820 0 0 {name=l144 sig_type=std_logic lab=lv_ref}
 C {lab_pin.sym} 1060 1850 0 1 {name=l145 sig_type=std_logic lab=lv_ref_mid}
@@ -541,7 +541,7 @@ C {lab_pin.sym} 1580 1790 0 1 {name=l147 sig_type=std_logic lab=lv_gate}
 C {lab_pin.sym} 1540 1820 0 0 {name=l148 sig_type=std_logic lab=lv_ref}
 C {lab_pin.sym} 1580 1850 0 1 {name=l149 sig_type=std_logic lab=copy_mid}
 C {lab_pin.sym} 1580 1820 0 1 {name=l150 sig_type=std_logic lab=vss}
-T {same self-cascode as MN_lv_ref_cas, four times as wide} 1620 1860 0 0 0.25 0.25 {}
+T {same self-cascode as MN_lv_ref_cas} 1620 1860 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2080 1820 0 0 {name=MC_lv_ref
 model=pfet_g5v0d10v5
 spiceprefix=X
@@ -581,3 +581,90 @@ format="@name @pinlist @value"}
 C {lab_pin.sym} 520 2090 0 1 {name=l159 sig_type=std_logic lab=ib_half}
 C {lab_pin.sym} 520 2150 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {wire load estimate} 580 2160 0 0 0.25 0.25 {}
+T {Start-up kick: while lv_gate sits near vdd after power-up, the copy MSU_copy is off, su falls and the inverter turns MSU_kick on, which pulls lv_gate down. Once the copies conduct, su rises above the inverter's threshold and the kick is off for good.} 0 2500 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2640 0 0 {name=MSU_copy
+model=pfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=4
+L=10
+nf=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58}
+C {lab_pin.sym} 20 2670 0 1 {name=l161 sig_type=std_logic lab=su}
+C {lab_pin.sym} -20 2640 0 0 {name=l162 sig_type=std_logic lab=lv_gate}
+C {lab_pin.sym} 20 2610 0 1 {name=l163 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2640 0 1 {name=l164 sig_type=std_logic lab=vdd}
+T {one mirror unit, about 0.9 nA, holds su at vdd} 60 2680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 2640 0 0 {name=MSU_sink
+model=nfet_g5v0d10v5
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=1
+L=16
+nf=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58}
+C {lab_pin.sym} 540 2610 0 1 {name=l165 sig_type=std_logic lab=su}
+C {lab_pin.sym} 500 2640 0 0 {name=l166 sig_type=std_logic lab=lv_ref}
+C {lab_pin.sym} 540 2670 0 1 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 2640 0 1 {name=l168 sig_type=std_logic lab=vss}
+T {a quarter of an lv_ref unit, about 0.2 nA, pulls su down while the copies are off} 580 2680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2640 0 0 {name=MSU_invp
+model=pfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.42
+L=1
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42}
+C {lab_pin.sym} 1060 2670 0 1 {name=l169 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1020 2640 0 0 {name=l170 sig_type=std_logic lab=su}
+C {lab_pin.sym} 1060 2610 0 1 {name=l171 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 2640 0 1 {name=l172 sig_type=std_logic lab=vdd}
+T {inverter, minimum size} 1100 2680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2640 0 0 {name=MSU_invn
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.42
+L=1
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42}
+C {lab_pin.sym} 1580 2610 0 1 {name=l173 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1540 2640 0 0 {name=l174 sig_type=std_logic lab=su}
+C {lab_pin.sym} 1580 2670 0 1 {name=l175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 2640 0 1 {name=l176 sig_type=std_logic lab=vss}
+T {inverter, minimum size} 1620 2680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 2640 0 0 {name=MSU_kick
+model=nfet_01v8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"
+W=0.42
+L=4
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42}
+C {lab_pin.sym} 2100 2610 0 1 {name=l177 sig_type=std_logic lab=lv_gate}
+C {lab_pin.sym} 2060 2640 0 0 {name=l178 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 2100 2670 0 1 {name=l179 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 2640 0 1 {name=l180 sig_type=std_logic lab=vss}
+T {L 4 um keeps its leakage off lv_gate at fast} 2140 2680 0 0 0.25 0.25 {}
+C {capa.sym} 2600 2640 0 0 {name=Cw_su
+value=5f
+format="@name @pinlist @value"}
+C {lab_pin.sym} 2600 2610 0 1 {name=l181 sig_type=std_logic lab=su}
+C {lab_pin.sym} 2600 2670 0 1 {name=l182 sig_type=std_logic lab=vss}
+T {wire load estimate} 2660 2680 0 0 0.25 0.25 {}
