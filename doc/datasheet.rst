@@ -268,6 +268,24 @@ project's own.
      -
      -
      - schematic, extracted DAC
+   * - Power from vdd and from vhv at 1 kS/s and Cs = 20 pF (uW)
+     -
+     - x
+     - x
+     - x
+     - schematic, extracted DAC
+   * - Bias copies within 1 % after power-up (us, project)
+     - 600
+     - x
+     - x
+     - x
+     - schematic
+   * - Untrimmed error of the held code at 1.5, 5 and 20 pF, worst of 20 mismatch draws (LSB, project)
+     - 10
+     -
+     - x
+     - x
+     - schematic
    * - Code shift at 5 pF, vhv from 4.5 to 5.5 V (LSB, stretch)
      - 1
      - 0

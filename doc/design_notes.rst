@@ -768,3 +768,97 @@ At tt the Cs side's diode part fell from 41.5 to 27.9 uV rms, and both hold
 nodes together from 0.56 to 0.46 LSB rms at 1.5 pF (linearity bench at
 2e8cf00, model). kT/C is taken on the hold capacitance alone, which bounds
 the switch's own noise from above.
+
+1.73 Untrimmed error of tens of LSB with mismatch
+-------------------------------------------------
+
+The mirrors bench gave a worst untrimmed error of 41.3 LSB (slow) and
+36.0 LSB (fast) over 20 draws. The inversion mirror was 8 um2 a side, with
+5.4 % sigma of gain, and carried (I_Cs + Ib)/2, so its gain error also scaled
+the standing bias. The mirror now carries I_Cs/2 and about 5 nA: two matched
+PMOS sources, P1 into is and P2 into x, take about 7 nA of Ib/2 out of both
+sides, fed from a new ib_half sink in iref_source. The error left from them
+is eps (I_Cs/2 + Ib/2 - P) + (P2 - P1), which is least near P = 5 nA with the
+measured sigmas, so P sits below Ib/2 and the mirror never runs dry. The
+mirror's units are rows of W 5 um, L 8 um devices, 800 um2 a side (0.55 to
+0.60 % sigma). Several sizes failed on the way (mirrors, dac, convert and
+frontend benches, schematic, scratch or branch commits):
+
+- Units of W 20 um, L 20 um and a return of W 18 um, L 18 um. The kit's
+  pfet_01v8 bins with W of 6 um or more give about ten times the drain
+  sensitivity of W 4 to 5 um in weak inversion. The mirror's gain sat 0.40 %
+  low at slow and the DAC full scale rose from 0.05 to 0.60 LSB.
+- A return unit of W 13 um, L 26 um stopped every draw, because the kit's
+  continuous pfet_01v8 models end at L 20.2 um.
+- Rows of W 5 um, L 8 um units under the old cascodes kept only 70 mV of
+  drain at slow, P1 left saturation and P2 - P1 rose from 0.69 to 1.58 %
+  sigma. The cascodes are now LVT devices of the same size, which leave the
+  units about 0.5 V. x must then stay below about 1.1 V at slow.
+- The first ib_half sink (W 3.25 um) gave P = 14.6 nA, above Ib/2, because
+  the sink_gate diode carries 2.5 nA and not 1.6 nA. The sink is W 1.5 um.
+- The frontend bench started with S5 open and the hold nodes at 0.17 V,
+  which starves the larger mirror. Its 1600 um2 of gate took about 250 us to
+  recover and the first conversion read 88 LSB off. The logic never starts
+  that way (S5 and S6 are closed in reset), so the bench now starts with s56
+  high as well.
+- A return ten times larger, first as ten parallel W 4 um, L 8 um devices a
+  unit, raised ref by about 80 mV and three carry cases read one code low
+  (0.80 LSB). As strings of three by three devices it kept ref's level, but
+  the short-reset case at slow then read 240 for 162: the return's diodes
+  carry almost nothing in reset and the warm-up sink could not pull nine
+  times the gate area down within 200 us. Strings of unequal length in the
+  diodes and the copy gave a return gain of +15.9 %. The return was left at
+  its W 4 um, L 8 um units.
+
+With the bias copies of section 1.74, whose ib_sense and ib_ref now match to
+0.40 % sigma, the mirrors bench gives a worst draw of 8.79 LSB (slow) and
+8.06 LSB (fast) at bb422f0 (schematic). The PMOS return, at 1.4 to 1.7 %
+sigma, is now the largest part left.
+
+1.74 Bias copies of the 1.8 V side drawn from 5 V
+-------------------------------------------------
+
+The power bench gave 2.02 uW at fast, and vhv carried about 104 nA of bias
+copies for the 1.8 V side. These copies now come from vdd: a branch of four
+5 V PMOS units of the reference's own size feeds an NMOS diode (W 4 um,
+L 16 um units with a self-cascode), one NMOS copy of it drives a 1.8 V PMOS
+diode, and 30-unit pfet_01v8 copies (W 4 um, L 10 um, 0.3 % sigma each)
+give ib_sense, ib_ref and ib_sub under narrow cascodes. ib_comp, ib_dac and
+ib_cas use the same units without cascodes. The iref bench's scratch draws
+at slow give ib_sense - ib_ref 0.40 % sigma against 1.79 % before. The
+power bench at 3c6fe9f gives 1.55, 1.39 and 1.71 uW (tt, slow, fast)
+against 1.85, 1.65 and 2.02 uW. Failures on the way (iref, convert and
+dacbias benches, schematic):
+
+- An NMOS copy of the existing sink diode (W 1 um, L 4 um) carried 1.48
+  times the diode's current, through drain-induced barrier lowering with its
+  drain 0.33 V above the diode's, and its level had 10.7 % sigma. The
+  branch of its own has 2.9 %.
+- The first 5 V units of that branch (W 4 um, L 16 um) read Ib 17 % apart
+  from slow to fast. Units of the reference's own size read 25.9 to 26.4 nA.
+- A long narrow 1.8 V cascode-gate diode (W 0.42 um, L 20 um) sat too close
+  to the cascodes, because narrow pfet_01v8 devices have a lower threshold,
+  and left the units 5 to 60 mV of drain at slow. The cascodes are now the
+  narrow devices and the gate diode a wide unit, which leaves 0.16 V.
+- With the 1.8 V diode at 3.5 nA, ref's first fall from vdd took ib_sub out
+  of triode and dipped lv_gate by 3.2 mV, which recovered over about
+  200 us, so the short-reset case's dac_settle read 0.536 LSB. The diode
+  runs at 14 nA (0.458 LSB).
+- The follower's sink in dac_steer (XMFS, 60 units, about 240 nA) cut to 45
+  units lowered the DAC loop's phase margin from 54.9 to 52.3 degrees and
+  slowed its settling, so it was left at 60.
+
+1.75 The 1.8 V bias line took over a millisecond to start
+---------------------------------------------------------
+
+A scratch start-up run of iref_source from zero supplies, at bb422f0,
+showed every 1.8 V copy within 1 % only 1.21 ms (tt) and 1.37 ms
+(slow) after power-up, against 24 us for the old copies on iref_in. First
+lv_ref charges the NMOS gates on 3.5 nA, then lv_gate slews about 0.8 V on
+the 14 nA diode current. Running the whole 1.8 V side's diode at 28 nA only
+brought it to 0.68 ms. The reference branch now runs at 14 nA (16 units),
+and a start-up kick pulls lv_gate down while a one-unit copy of the line is
+off: an inverter on su, which that copy holds at vdd in operation and a
+quarter-unit NMOS on lv_ref pulls low before the copies conduct. The
+startup bench gives 453, 515 and 381 us (tt, slow, fast) at e180578. The
+branch costs about 10 nA more from vhv.

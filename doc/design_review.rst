@@ -224,3 +224,39 @@ the fix taken and the run that covers it.
      - carries bench (row carries at 0.78 LSB, just below the 0.8 LSB
        of a carry case that rounds the wrong way) and convert bench
        (row dac_settle, still pending).
+   * - R14
+     - The untrimmed error with mismatch reached 41.3 LSB (slow) and
+       36.0 LSB (fast), worst of 20 draws of the mirrors bench. The
+       inversion mirror (8 um2 a side, 5.4 % sigma) carried the standing
+       bias as well as I_Cs/2.
+     - major
+     - P1 and P2, a matched pair fed from a new ib_half sink, take most of
+       Ib/2 out of the mirror's input and put it back at x, and the mirror
+       is 800 um2 a side. The bias copies that set Ib now match to 0.3 %
+       (R15). A return ten times larger could not be warmed in a short
+       reset and was left out (rangecdc Design Notes, section 1.73).
+     - mirrors bench, row untrimmed_error at 10 LSB, worst of 20 draws at
+       slow and fast.
+   * - R15
+     - The power bench gave 2.02 uW at fast, above the headline of under
+       2 uW, with the binding row judged at tt alone. vhv carried about
+       104 nA of bias copies for the 1.8 V side.
+     - major
+     - The 1.8 V side's biases come from vdd through one NMOS copy of the
+       reference and 1.8 V mirrors, with a start-up kick on their gate line.
+       The follower's current was tried lower and kept, because the DAC
+       loop lost phase margin (rangecdc Design Notes, sections 1.74 and
+       1.75).
+     - power bench at every corner (rows power at tt and power_corners at
+       slow and fast), startup bench (row bias_startup).
+   * - R16
+     - The noise estimate left out the held currents' sampled noise, which
+       is comparable to the comparator's at 1.5 pF.
+     - minor
+     - The model draws both hold nodes' noise in each conversion: the diode
+       node's noise from .noise through its measured transfer to the hold
+       node, plus kT/C of the hold node's capacitance at the operating
+       point, labelled as an estimate (rangecdc Design Notes, sections
+       1.71 and 1.72).
+     - linearity bench, ENOB row (stretch) and the noise terms at 1.5 pF
+       it prints, and the datasheet's noise table.
