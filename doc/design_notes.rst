@@ -813,7 +813,17 @@ frontend benches, schematic, scratch or branch commits):
 With the bias copies of section 1.74, whose ib_sense and ib_ref now match to
 0.40 % sigma, the mirrors bench gives a worst draw of 8.79 LSB (slow) and
 8.06 LSB (fast) at bb422f0 (schematic). The PMOS return, at 1.4 to 1.7 %
-sigma, is now the largest part left.
+sigma, is now the largest part left. A further try made every return unit,
+MPC and its replicas three strings of three W 4 um, L 8 um devices, with the
+warm-up sink nine times stronger (44 units of W 20 um, L 0.35 um, so that
+cas_base keeps its load). The short-reset case at slow then read 162, the
+return fell to 0.68 % sigma and the worst draw to 8.41 LSB (slow) and
+7.62 LSB (fast). At tt, though, the step from 20 pF to the electrode of
+127.8 read 127 (carries 0.80 LSB) and dac_settle rose from 0.45 to
+0.60 LSB. A ninefold gate area on ref at the same current slows ref about
+ninefold, which is the likely cause, and the return diodes then run near
+moderate inversion in the warm-up. The return was left at its single
+units, and the aim of 6 LSB is not met.
 
 1.74 Bias copies of the 1.8 V side drawn from 5 V
 -------------------------------------------------
