@@ -68,7 +68,7 @@ The converter's pins are listed in the table below.
    * - vdd
      - supply
      - 1.8 V
-     - front-end copies, DAC, comparator, drivers and logic
+     - bias copies of the 1.8 V side, front-end copies, DAC, comparator, drivers and logic
    * - vss
      - supply
      - 0 V
@@ -115,6 +115,12 @@ valid with the new code. After rst_n rises the logic runs five warm-up
 cycles, in which the DAC reference loop settles on a warm-up current, so the
 first conversion is valid. While S1 is open the charge current is steered to
 vss, so the reference source never leaves saturation.
+
+After power-up, the bias copies of the 1.8 V side need up to about 0.5 ms
+to settle (section 6, startup bench), and rst_n must be held low for that
+time plus the reset of two clock cycles. The whole converter has not
+been simulated from power-up: every converter bench starts from an
+operating point.
 
 The DAC holds the MSB trial (code 128) from the start of the charge cycle.
 The reference copy's gate follows ref while bit 7 is on, so the DAC

@@ -20,9 +20,9 @@ The blocks are listed below. Each is an xschem schematic in design/, which is it
 
 | Block | Domain | Function |
 |---|---|---|
-| iref_source | 5 V | wide-swing cascode PMOS mirror on g5v0d10v5 devices, 1:1 reference output and bias copies |
+| iref_source | 5 V, 1.8 V | wide-swing cascode PMOS mirror on g5v0d10v5 devices with the 1:1 reference output; one NMOS copy of the reference feeds a 1.8 V PMOS mirror on vdd for every bias copy of the 1.8 V side, with a start-up kick on its gate line; the ib_half sink |
 | sc_interface | 5 V, 1.8 V | transmission-gate plate switches, Cr, cascoded diodes of 40 units, S5 and S6 with dummies, hold capacitors, half copies, bottom-plate clamps |
-| inversion_mirror | 1.8 V | self-biased cascode PMOS mirror that turns the Cs half copy into a current into x |
+| inversion_mirror | 1.8 V | cascode PMOS mirror of 800 um2 a side that turns the Cs half copy into a current into x, and a matched pair (P1 into is, P2 into x) that carries about 7 nA of the standing bias's half past the mirror |
 | dac_steer | 1.8 V | PMOS return of the reference copies with its held gate, beta-helper loop on the unit gate line, bit cascodes and steering pairs, the half-LSB split, clamps on x |
 | dac_array | 1.8 V | 255 binary-weighted nfet_01v8 units, 32 reference units, one half-LSB unit and 72 ring dummies, drawn in common-centroid order by layout/dac_array.tcl |
 | comparator | 1.8 V | current-starved two-inverter integrating comparator with a reset switch across the first inverter, and a starved latch with an output buffer |
@@ -75,7 +75,7 @@ Power is judged at typical alone, and mismatch rows at slow and fast. The logic 
 
 ## 3 Operation
 
-One conversion takes ten cycles of the 10 kHz clock: one charge cycle, eight bit cycles and one plate-reset cycle. The charge time is 100 us, so the top plate of a 1.5 pF electrode ramps to about 2.5 V. S5 and S6 track only in the second half of the charge cycle, and the SAR adds half an LSB to x so that it rounds. While S1 is open, the charge current is steered to vss, so the reference output never leaves saturation and its shared mirror gate stays still through the decisions; this costs about 0.23 uW from vhv. A reset (rst_n low) of two clock cycles is enough. After rst_n rises the logic runs five warm-up cycles, in which sc_interface feeds the DAC reference loop a warm-up current, so the first conversion is valid.
+One conversion takes ten cycles of the 10 kHz clock: one charge cycle, eight bit cycles and one plate-reset cycle. The charge time is 100 us, so the top plate of a 1.5 pF electrode ramps to about 2.5 V. S5 and S6 track only in the second half of the charge cycle, and the SAR adds half an LSB to x so that it rounds. While S1 is open, the charge current is steered to vss, so the reference output never leaves saturation and its shared mirror gate stays still through the decisions; this costs about 0.23 uW from vhv. A reset (rst_n low) of two clock cycles is enough once the biases are up. After power-up, the 1.8 V side's bias copies need up to about 0.5 ms to settle (startup bench), and rst_n must be held low through that time as well; the whole converter has not been simulated from power-up. After rst_n rises the logic runs five warm-up cycles, in which sc_interface feeds the DAC reference loop a warm-up current, so the first conversion is valid.
 
 ## 4 Tools and use
 
