@@ -541,7 +541,7 @@ of the cut clk group (29999.00 ns). Every corner must now report the same
 path groups for setup and for hold, or the bench fails.
 
 1.56 Operating points of the model's blocks stepped through gmin
----------------------------------------------------------------
+----------------------------------------------------------------
 
 Every operating point of the first model deck, the front end driving the
 DAC loop through ref, fell back to gmin stepping and took about 5 s, so a DC
