@@ -28,7 +28,8 @@ transistor schematics, the extracted DAC array or the converter model.
 ==========
 
 - 1.5 to 20 pF electrode range, 8-bit code, 1 kS/s from a 10 kHz clock
-- 1.83 uW at Cs = 20 pF (typical, both supplies and the reference branch)
+- 1.61 uW at Cs = 20 pF (typical, both supplies and the reference branch),
+  1.78 uW at the fast corner
 - ratiometric transfer, no trim
 - 5 V top-plate switches and reference source, 1.8 V current-mode SAR ADC
 - DAC unit array drawn in common-centroid order with a dummy ring
@@ -131,7 +132,7 @@ the plate reset and in the warm-up cycles in which S1 is closed.
 
 The plot below shows the second conversion of a 5 pF electrode at typical,
 from the schematics with the extracted DAC array (sign-off run at commit
-5b04224, drawn by tools/plots.py).
+f017d15, drawn by tools/plots.py).
 
 .. image:: conversion_waveform.png
    :width: 90 %
@@ -215,7 +216,7 @@ them, and CI does not run the characterisation.
 =============
 
 The table below gives the figures of one whole sign-off run at commit
-5ba993f in ngspice 45. Every block is simulated from its transistor
+f017d15 in ngspice 45. Every block is simulated from its transistor
 schematic with estimated wire loads, except the DAC unit array, which is the
 netlist extracted from its drawn layout. Rows marked model come from the
 converter model (section 11), with its parameters taken from the transistor
@@ -234,15 +235,15 @@ project's own.
      - Source
    * - Conversion error at 1.5, 5 and 20 pF, two conversions each (LSB)
      - 4
-     - 0.67
-     - 0.75
+     - 0.62
      - 0.36
+     - 0.64
      - schematic, extracted DAC
    * - Codes at 1.5, 5 and 20 pF
      -
-     - 51, 170, 231
-     - 36, 162, 228
-     - 66, 179, 234
+     - 51, 171, 231
+     - 37, 162, 229
+     - 67, 179, 234
      - schematic, extracted DAC
    * - Equation (5) with the corner's Cr at 1.5, 5 and 20 pF
      -
@@ -253,44 +254,44 @@ project's own.
    * - Conversion error either side of the carries into 64, 128, 160 and 192, both conversions, the second after an electrode step from 1.5 or 20 pF (LSB, project)
      - 0.78
      - 0.62
-     - 0.75
      - 0.36
+     - 0.64
      - schematic, extracted DAC
    * - Drift of the held difference over one conversion (LSB)
      - 2
-     - 0.020
-     - 0.018
-     - 0.283
+     - 0.027
+     - 0.032
+     - 0.269
      - schematic, extracted DAC
    * - Comparator resolve time at +0.5 and -0.5 LSB (us)
      - 100
-     - 71.1
-     - 68.0
-     - 80.3
+     - 71.0
+     - 68.2
+     - 80.1
      - schematic, extracted DAC
    * - Total power at 1 kS/s and Cs = 20 pF (uW)
      - 2.0
-     - 1.84
-     -
-     -
+     - 1.61
+     - 1.44
+     - 1.78
      - schematic, extracted DAC
    * - Power from vdd and from vhv at 1 kS/s and Cs = 20 pF (uW)
      -
-     - x
-     - x
-     - x
+     - 0.98, 0.63
+     - 0.87, 0.57
+     - 1.08, 0.70
      - schematic, extracted DAC
    * - Bias copies within 1 % after power-up (us, project)
      - 600
-     - x
-     - x
-     - x
+     - 453
+     - 515
+     - 381
      - schematic
    * - Untrimmed error of the held code at 1.5, 5 and 20 pF, worst of 20 mismatch draws (LSB, project)
      - 10
      -
-     - x
-     - x
+     - 7.62
+     - 7.16
      - schematic
    * - Code shift at 5 pF, vhv from 4.5 to 5.5 V (LSB, stretch)
      - 1
@@ -300,9 +301,9 @@ project's own.
      - schematic, extracted DAC
    * - Phase margin of the DAC reference loop (deg, project)
      - at least 45
-     - 54.7
+     - 54.8
      - 56.9
-     - 53.4
+     - 53.5
      - schematic
    * - DNL of the drawn array's bit weights, worst of 20 mismatch draws (LSB)
      - 0.75
@@ -312,55 +313,59 @@ project's own.
      - extracted DAC
    * - Trial-current error in the integrate windows (LSB, project, unmet)
      - 0.25
-     - 0.45
-     - 0.45
-     - 0.90
+     - 0.46
+     - 0.46
+     - 0.91
      - schematic, extracted DAC
    * - DNL, worst of 20 mismatch draws (LSB)
      - 0.75
      -
-     - 0.37
-     - 0.39
+     - 0.41
+     - 0.35
      - model
    * - INL against the best-fit line, worst of 20 mismatch draws (LSB)
      - 1
      -
-     - 0.67
-     - 0.47
+     - 0.35
+     - 0.27
      - model
    * - INL without mismatch (LSB, project)
      - 1
-     - 0.05
+     - 0.03
      -
      -
      - model
    * - ENOB with mismatch and the estimated noise, worst of 20 draws (bit, stretch, unmet)
      - at least 7.4
      -
-     - 6.59
-     - 6.65
+     - 6.93
+     - 6.95
      - model
    * - Model code against transistor code at 1.5, 5 and 20 pF (code)
      - 1
+     - 1
      - 0
-     - 1
-     - 1
+     - 0
      - model and schematic, extracted DAC
    * - Model code against transistor code at the carries cases (code, project)
      - 1
      - 1
-     - 1
+     - 0
      - 1
      - model and schematic, extracted DAC
 
 The trial-current row and the ENOB stretch row are not met. The trial
 current's worst window is the MSB's at 5 and 20 pF, the same in both
-conversions. The conversion error stays within 0.75 LSB at every corner,
+conversions. The conversion error stays within 0.64 LSB at every corner,
 also in the first conversion after the electrode steps from 1.5 or 20 pF,
-and every case of the carries bench rounds to the nearer code. A step from
-1.5 pF up to the electrode of 127.8 reads 127 at tt and fast, which the
-carries bench does not hold (rangecdc Design Notes, section 1.68). The codes sit up to 0.75
-LSB from equation (5), so the margin against the 4 LSB limit is about 3 LSB
+and every electrode either side of the carries converts to the nearer code,
+within 0.2 LSB of equation (5). Two electrodes read the code next to the
+nearer one: 20 pF at tt (231 against 231.6) and 1.5 pF at fast (67 against
+66.4). A step from
+1.5 pF up to the electrode of 127.8 reads 127 at tt and fast (0.80 LSB,
+a scratch run of that one case at commit f017d15), which the carries bench
+does not hold (rangecdc Design Notes, section 1.68). The codes sit up to 0.64
+LSB from equation (5), so the margin against the 4 LSB limit is about 3.4 LSB
 without mismatch. The ENOB misses its stretch
 limit because of the estimated noise (section 10), not the linearity.
 
@@ -368,7 +373,7 @@ The transfer curve below gives the model's code at each corner against Cs,
 with the whole converter's codes (schematics with the extracted DAC array,
 first conversion of each agreement case) as circles and equation (5) with
 Cr = 1 pF dotted. It was drawn by tools/plots.py from the block readings and
-records of the sign-off run at commit 7dacbe6.
+records of the sign-off run at commit f017d15.
 
 .. image:: transfer_curve.png
    :width: 90 %
@@ -382,27 +387,37 @@ slack over the slow and fast Liberty corners with a 5 % derate is 29997 ns
 7 Power
 =======
 
-The power at Cs = 20 pF and typical (sign-off run at commit 5ba993f,
-schematic with the extracted DAC) is given by supply in the table below.
-The logic is not counted. The split between the blocks of one supply has not
-been simulated.
+The power at Cs = 20 pF (sign-off run at commit f017d15, schematic with the
+extracted DAC, power bench) is given by supply and corner in the table below.
+The corners are those of section 5. The logic is not counted. The split
+between the blocks of one supply has not been simulated. The 1.8 V side's
+bias copies are taken from vdd through one NMOS copy of the reference, so vhv
+carries the reference source, the charge current, the top-plate switches and
+the level shifters that drive them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 46 18 18 18
 
    * - Supply
-     - Power (uW)
-     - Share (%)
-   * - vhv, 5.0 V: reference source, charge current, top-plate switches
-     - 1.09
-     - 59
-   * - vdd, 1.8 V: copies, inversion mirror, DAC, comparator, drivers
-     - 0.76
-     - 41
-   * - Total
-     - 1.84
-     - 100
+     - tt (uW)
+     - slow (uW)
+     - fast (uW)
+   * - vhv: reference source, charge current, top-plate switches, level shifters
+     - 0.63
+     - 0.57
+     - 0.70
+   * - vdd: bias copies, held copies, inversion mirror, DAC, comparator, drivers
+     - 0.98
+     - 0.87
+     - 1.08
+   * - Total (limit 2.0)
+     - 1.61
+     - 1.44
+     - 1.78
+
+The typical total misses the design's aim of 1.5 uW by about 0.11 uW; the
+specification's limit of 2 uW holds at every corner.
 
 8 Area
 ======
@@ -480,12 +495,14 @@ table below.
 =====================
 
 The specification judges the conversion error without mismatch, and there
-is no trim. The table below gives the untrimmed error with mismatch, the
-code's distance from equation (5) with the corner's Cr, over the 20 draws of
-the linearity bench (model, sign-off run at commit 5ba993f). Most of it is
-the inversion mirror's gain mismatch. At 20 pF the positive errors are cut
-short where the code reaches 255, and in the worst draws up to 34 of the 256
-codes lie beyond any electrode.
+is no trim. The table below gives the untrimmed error with mismatch: the held
+code, the net current into x in DAC units, against equation (5) taken from
+the same draw's diode currents, over the 20 draws of the mirrors bench at
+each corner (transistor schematics, sign-off run at commit f017d15). The
+project's row bounds the worst draw at 10 LSB; the design aimed at 6 LSB and
+misses that aim. The largest part is the PMOS return to the reference units,
+whose gain spreads with 1.6 % (slow) and 1.4 % (fast) sigma over the draws;
+the inversion mirror's gain spreads with 0.5 % sigma.
 
 .. list-table::
    :header-rows: 1
@@ -495,27 +512,43 @@ codes lie beyond any electrode.
      - 1.5 pF (LSB)
      - 5 pF (LSB)
      - 20 pF (LSB)
+   * - slow, worst draw
+     - -3.60
+     - -6.20
+     - -7.62
    * - slow, range
-     - -30.6 to 30.4
-     - -33.0 to 36.0
-     - -34.7 to 26.3
+     - -3.60 to +3.27
+     - -6.20 to +5.26
+     - -7.62 to +6.74
    * - slow, sigma
-     - 16.2
-     - 18.7
-     - 17.6
+     - 1.84
+     - 3.09
+     - 3.83
+   * - fast, worst draw
+     - +3.47
+     - -5.67
+     - -7.16
    * - fast, range
-     - -31.4 to 29.6
-     - -32.2 to 33.8
-     - -33.4 to 20.6
+     - -2.75 to +3.47
+     - -5.67 to +5.01
+     - -7.16 to +5.93
    * - fast, sigma
-     - 15.8
-     - 17.4
-     - 15.6
+     - 1.65
+     - 2.83
+     - 3.53
+
+The converter model gives the same picture for the converted code in the
+linearity bench's 20 draws at each corner of the same run: its worst
+untrimmed error is 8.25 LSB (slow) and 7.63 LSB (fast), both at 20 pF, and in
+the worst draws up to 7 of the 256 codes lie beyond any electrode.
 
 The noise figures below are estimates, because ngspice has no periodic
 noise analysis and its devices are silent in transient. Each comes from
 .noise at the operating point of the model's block run at typical, without
-mismatch (sign-off run at commit 5ba993f).
+mismatch (linearity bench, sign-off run at commit f017d15). The diode noise
+of each hold node is taken through the measured transfer from the diode to
+the hold node, over the hold node's band, and the kT/C of the hold capacitor
+is added.
 
 .. list-table::
    :header-rows: 1
@@ -526,23 +559,27 @@ mismatch (sign-off run at commit 5ba993f).
      - At 1.5 pF (LSB rms)
    * - Current noise into x with the comparator integrating, averaged over
        the 50 us window, in each decision
-     - 27.5 pA rms
-     - 0.33
-   * - Sampled noise of the Cs hold node (sense diode noise and kT/C of
-       3.5 pF), in each conversion
-     - 54 uV rms, 0.14 % of the held current
-     - 0.42
-   * - Sampled noise of the Cr hold node (Cr diode noise and kT/C of
-       3.2 pF), in each conversion
-     - 59 uV rms, 0.15 % of the held current
+     - 21.6 pA rms
+     - 0.26
+   * - Sampled noise of the Cs hold node (sense diode noise through the
+       hold transfer, and kT/C of 3.5 pF), in each conversion
+     - 45 uV rms, 0.12 % of the held current
+     - 0.28
+   * - Sampled noise of the Cr hold node (Cr diode noise through the hold
+       transfer, and kT/C of 3.2 pF), in each conversion
+     - 49 uV rms, 0.13 % of the held current
      - 0.38
+   * - All three, in quadrature
+     -
+     - 0.54
 
 The held currents carry the 24 nA standing bias as well as the displacement
 currents, so their sampled noise is large against the LSB. With these
-estimates the ENOB is 6.6 to 6.8 bits in every draw.
+estimates the ENOB is 6.93 to 7.05 bits over the 40 draws, against the
+stretch limit of 7.4 bits.
 
-The DNL and INL of the draw with the largest INL (slow corner, sample 12)
-are plotted below (model, sign-off run at commit 7dacbe6, tools/plots.py).
+The DNL and INL of the draw with the largest INL (slow corner, sample 10)
+are plotted below (model, sign-off run at commit f017d15, tools/plots.py).
 The INL is taken against the best-fit straight line of the code transitions
 against (Cs - Cr)/(Cs + Cr).
 
@@ -560,18 +597,17 @@ step and droop from the hold edge, the DAC is its eight measured bit weights
 and half-LSB current in units, and the comparator keeps a trial when the net
 current at x reaches its threshold. The threshold is the current that
 cancels x's step at the comparator's release by the end of the 50 us
-window, 4.2 pA at typical.
+window, 4.6 pA at typical.
 
 Every parameter comes from one ngspice run of the transistor blocks
 (benches/model_blocks.sp) at the corner and mismatch draw of the bench that
 uses the model: operating points at the 5 pF currents with one step of each
 diode current, the noise analyses of section 10, and a transient of the
 comparator's release and of 820 us of hold. The table below lists the
-typical values without mismatch from the sign-off run at commit 7dacbe6;
-every run writes its own list with the source of each value into
-parameters.txt in its run folder. The run at 5ba993f reads injection steps
-of 341, 707 and 1394 ppm, because its readings 0.2 us before the hold edge
-moved by up to 0.1 % while those 20 us after it moved by less than 0.01 %
+typical values without mismatch from the linearity bench of the sign-off
+run at commit f017d15; every run writes its own list with the source of
+each value into parameters.txt in its run folder. Each injection step is
+read 20 us after the hold edge against a settled reading before it
 (rangecdc Design Notes, section 1.71).
 
 .. list-table::
@@ -582,21 +618,21 @@ moved by up to 0.1 % while those 20 us after it moved by less than 0.01 %
      - Value
      - Source
    * - Gains of M1B, M2B, M1C and M2C against half of the diode current (%)
-     - +0.07, +0.03, +0.08, +0.07
+     - +0.08, +0.04, +0.08, +0.07
      - sc_interface
    * - Gain of the inversion mirror (%)
-     - 0.00
+     - +0.01
      - inversion_mirror
    * - Gain of the PMOS return to the 32 reference units (%)
-     - -0.06
+     - -0.05
      - dac_steer, dac_array
    * - Injection step of M1B, M2B and ref (ppm)
-     - 253, 95, 300
+     - 271, -63, 317
      - sc_interface
    * - Droop of M1B, M2B and ref (ppm/ms)
-     - -87, -308, -153
+     - -79, -86, -164
      - sc_interface
    * - Capacitance of x at 10 kHz (fF)
-     - 152
+     - 164
      - all devices on x
 

@@ -687,7 +687,10 @@ that ref makes in the charge cycle and overshoots by 0.6 mV at 150 us, so
 the MSB trial is 1.13 LSB high (96a12c9). The faster loop of section 1.64
 is the cure. The carries bench steps from 1.5 pF only to the lower side of
 each carry and from 20 pF only to the upper side, so it does not hold this
-case, and it stays open.
+case, and it stays open. A scratch run of run_cases on that one case at
+f017d15 (tt and fast, corner headers of the sign-off run, outside CI) still
+reads 127 at both, with the first conversion right (51 and 67). It stands
+in signoff/pending as a case no bench holds yet.
 
 1.69 Second bit cascodes
 ------------------------
@@ -823,7 +826,11 @@ return fell to 0.68 % sigma and the worst draw to 8.41 LSB (slow) and
 0.60 LSB. A ninefold gate area on ref at the same current slows ref about
 ninefold, which is the likely cause, and the return diodes then run near
 moderate inversion in the warm-up. The return was left at its single
-units, and the aim of 6 LSB is not met.
+units, and the aim of 6 LSB is not met. The whole sign-off run at f017d15,
+after the bias branch of section 1.75, gives a worst draw of 7.62 LSB
+(slow) and 7.16 LSB (fast), with the return at 1.57 and 1.36 % sigma and
+the inversion mirror at 0.49 and 0.47 % sigma over the same 20 draws; the
+cause of the drop from bb422f0 was not isolated.
 
 1.74 Bias copies of the 1.8 V side drawn from 5 V
 -------------------------------------------------

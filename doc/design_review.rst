@@ -236,7 +236,7 @@ the fix taken and the run that covers it.
        (R15). A return ten times larger could not be warmed in a short
        reset and was left out (rangecdc Design Notes, section 1.73).
      - mirrors bench, row untrimmed_error at 10 LSB, worst of 20 draws at
-       slow and fast.
+       slow and fast: 7.62 and 7.16 LSB in the sign-off run at f017d15.
    * - R15
      - The power bench gave 2.02 uW at fast, above the headline of under
        2 uW, with the binding row judged at tt alone. vhv carried about
@@ -248,7 +248,8 @@ the fix taken and the run that covers it.
        loop lost phase margin (rangecdc Design Notes, sections 1.74 and
        1.75).
      - power bench at every corner (rows power at tt and power_corners at
-       slow and fast), startup bench (row bias_startup).
+       slow and fast: 1.61, 1.44 and 1.78 uW in the sign-off run at
+       f017d15), startup bench (row bias_startup).
    * - R16
      - The noise estimate left out the held currents' sampled noise, which
        is comparable to the comparator's at 1.5 pF.

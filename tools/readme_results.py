@@ -27,9 +27,13 @@ def g(row,c,fmt="{:.2f}"):
 def req(row,c,fmt):
     if c not in v[row]: sys.exit(f"no figure of row {row} at {c}")
     return g(row,c,fmt)
-def logv(bench,c,key):
-    t=open(f"{S}/{bench}/{c}/command.log").read()
-    return re.search(r"^%s = (\S+)"%re.escape(key),t,re.M).group(1)
+def logv(bench,c,key,log="command.log"):
+    """A printed figure of a bench: command.log of the project's commands,
+    run.log of the benches that signoff simulates itself."""
+    t=open(f"{S}/{bench}/{c}/{log}").read()
+    m=re.search(r"^%s = (\S+)"%re.escape(key),t,re.M)
+    if not m: sys.exit(f"no {key} in {bench} at {c}")
+    return m.group(1)
 codes={}; eq={}
 for c in ("tt","slow","fast"):
     codes[c]=", ".join(f"{logv('convert',c,'code_%s_1'%k)} {logv('convert',c,'code_%s_2'%k)}" for k in ("1p5","5p","20p","short"))
@@ -60,7 +64,7 @@ rows=[
 ("Comparator block resolve time, worst of 20 mismatch draws (us, project)","100","",sm("comparator_mismatch","slow"),sm("comparator_mismatch","fast"),"comparator_block"),
 ("Phase margin of the DAC reference loop (deg)","at least 45",*(g("dac_bias_stability",c,"{:.1f}") for c in ("tt","slow","fast")),"dacbias"),
 ("Total power at Cs = 20 pF, both supplies and the reference branch (uW)","2.0",g("power","tt"),g("power_corners","slow"),g("power_corners","fast"),"power"),
-("Power from vdd and from vhv at Cs = 20 pF (uW)","",*("{:.2f}, {:.2f}".format(float(logv("power",c,"vdd_uw")),float(logv("power",c,"vhv_uw"))) for c in ("tt","slow","fast")),"power"),
+("Power from vdd and from vhv at Cs = 20 pF (uW)","",*("{:.2f}, {:.2f}".format(float(logv("power",c,"vdd_uw","run.log")),float(logv("power",c,"vhv_uw","run.log"))) for c in ("tt","slow","fast")),"power"),
 ("Bias copies within 1 % after power-up (us, project)","600",*(g("bias_startup",c,"{:.0f}") for c in ("tt","slow","fast")),"startup"),
 ("Code shift at 5 pF, vhv from 4.5 to 5.5 V (LSB, stretch)","1",*(g("supply_shift",c,"{:.0f}") for c in ("tt","slow","fast")),"supply"),
 ("Bend from the reference copies, 32 abs(c - d), worst of 20 mismatch draws (LSB, project)","0.6","",sm("copy_bend","slow"),sm("copy_bend","fast"),"mirrors"),
@@ -85,7 +89,7 @@ rows=[
 ]
 out=["## 2 Results","",f"The figures below come from one whole `signoff run` of signoff/rangecdc.toml and signoff/dac_array.toml, as `make check` runs them, at commit {commit}, in ngspice 45. Every block is a transistor schematic with estimated wire loads except the DAC unit array, which is the netlist extracted from its drawn layout (parasitic capacitance only). The rows marked model come from the converter model, whose parameters are taken from a simulation of the transistor blocks at the same corner and mismatch draw in the same bench run. The corners are tt (1.8 V, 5.0 V, 27 C), slow (ss, 1.62 V, 4.5 V, 0 C, res and cap high) and fast (ff, 1.98 V, 5.5 V, 70 C, res and cap low). Rows marked project are the project's own. tools/readme_results.py wrote the table from that run's values.","","| Figure | Limit | tt | slow | fast | Bench |","|---|---|---|---|---|---|"]
 for r in rows: out.append("| "+" | ".join(r)+" |")
-out+=["",f"Power is judged at every corner, by the binding row at typical and a project row at slow and fast, and mismatch rows at slow and fast. The logic and flow rows are judged once, in the tt column; the flow times the cells at their own slow and fast Liberty corners. The comparator bench runs the real front end, DAC and drivers on x at 1.5 pF, sets the trial code to the held value and trims the net current to +0.5 and -0.5 LSB (about 40 pA). The drawn DAC array covers {area:.0f} um2. The block benches were also run at the crossings of the specified ranges (doc/corners.rst)."]
+out+=["",f"Power is judged at every corner, by the binding row at typical and a project row at slow and fast, and mismatch rows at slow and fast. The logic and flow rows are judged once, in the tt column; the flow times the cells at their own slow and fast Liberty corners. The comparator bench runs the real front end, DAC and drivers on x at 1.5 pF, sets the trial code to the held value and trims the net current to +0.5 and -0.5 LSB (about 40 pA). The drawn DAC array covers {area:.0f} um2. The block benches were also run at the crossings of the specified ranges (rangecdc Corner Crossings)."]
 settle=", ".join(g("dac_settle",c) for c in ("tt","slow","fast"))
 conv=max(float(v["conversion_error"][c]) for c in ("tt","slow","fast"))
 p=os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),"README.md")

@@ -36,42 +36,46 @@ The converter model (rangecdc/model.py) computes the code from the converter's c
 
 ## 2 Results
 
-The figures below come from one whole `signoff run` of signoff/rangecdc.toml and signoff/dac_array.toml, as `make check` runs them, at commit 5ba993f, in ngspice 45. Every block is a transistor schematic with estimated wire loads except the DAC unit array, which is the netlist extracted from its drawn layout (parasitic capacitance only). The rows marked model come from the converter model, whose parameters are taken from a simulation of the transistor blocks at the same corner and mismatch draw in the same bench run. The corners are tt (1.8 V, 5.0 V, 27 C), slow (ss, 1.62 V, 4.5 V, 0 C, res and cap high) and fast (ff, 1.98 V, 5.5 V, 70 C, res and cap low). Rows marked project are the project's own. tools/readme_results.py wrote the table from that run's values.
+The figures below come from one whole `signoff run` of signoff/rangecdc.toml and signoff/dac_array.toml, as `make check` runs them, at commit f017d15, in ngspice 45. Every block is a transistor schematic with estimated wire loads except the DAC unit array, which is the netlist extracted from its drawn layout (parasitic capacitance only). The rows marked model come from the converter model, whose parameters are taken from a simulation of the transistor blocks at the same corner and mismatch draw in the same bench run. The corners are tt (1.8 V, 5.0 V, 27 C), slow (ss, 1.62 V, 4.5 V, 0 C, res and cap high) and fast (ff, 1.98 V, 5.5 V, 70 C, res and cap low). Rows marked project are the project's own. tools/readme_results.py wrote the table from that run's values.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Conversion error, worst of 1.5, 5 and 20 pF and a short-reset case at 5 pF, two conversions each (LSB) | 4 | 0.67 | 0.75 | 0.36 | convert |
-| Codes at 1.5, 5 and 20 pF and after a 200 us reset at 5 pF, first and second conversion |  | 51 51, 170 170, 231 231, 170 170 | 36 36, 162 162, 228 228, 162 162 | 66 66, 179 179, 234 234, 179 179 | convert |
+| Conversion error, worst of 1.5, 5 and 20 pF and a short-reset case at 5 pF, two conversions each (LSB) | 4 | 0.62 | 0.36 | 0.64 | convert |
+| Codes at 1.5, 5 and 20 pF and after a 200 us reset at 5 pF, first and second conversion |  | 51 51, 171 171, 231 231, 171 171 | 37 37, 162 162, 229 229, 162 162 | 67 67, 179 179, 234 234, 179 179 | convert |
 | Equation (5) with the corner's Cr at 1.5, 5 and 20 pF |  | 51.2, 170.7, 231.6 | 36.6, 162.0, 228.7 | 66.4, 179.2, 234.4 | convert |
-| Conversion error either side of the carries into 64, 128, 160 and 192, both conversions, the second after an electrode step from 1.5 or 20 pF (LSB, project) | 0.78 | 0.62 | 0.75 | 0.36 | carries |
+| Conversion error either side of the carries into 64, 128, 160 and 192, both conversions, the second after an electrode step from 1.5 or 20 pF (LSB, project) | 0.78 | 0.62 | 0.36 | 0.64 | carries |
 | Sampling edges with comp between 10 and 90 % of vdd (project) | 0 | 0 | 0 | 0 | convert |
-| Trial-current error in the integrate windows against the settled DAC (LSB, project, unmet) | 0.25 | 0.45 | 0.45 | 0.90 | convert |
-| Drift of the held difference, worst of 1.5 and 20 pF (LSB) | 2 | 0.020 | 0.018 | 0.283 | hold |
-| Lowest sc_interface node from the first conversion on (V, project) | at least -0.2 | -0.141 | -0.115 | -0.173 | hold |
-| Comparator resolve time at +0.5 and -0.5 LSB, from the start of the bit cycle (us) | 100 | 71.1 | 68.0 | 80.3 | comparator |
+| Trial-current error in the integrate windows against the settled DAC (LSB, project, unmet) | 0.25 | 0.46 | 0.46 | 0.91 | convert |
+| Drift of the held difference, worst of 1.5 and 20 pF (LSB) | 2 | 0.027 | 0.032 | 0.269 | hold |
+| Lowest sc_interface node from the first conversion on (V, project) | at least -0.2 | -0.141 | -0.115 | -0.172 | hold |
+| Comparator resolve time at +0.5 and -0.5 LSB, from the start of the bit cycle (us) | 100 | 71.0 | 68.2 | 80.1 | comparator |
 | Comparator block resolve time, worst of 20 mismatch draws (us, project) | 100 |  | 69.42 | 84.57 | comparator_block |
-| Phase margin of the DAC reference loop (deg) | at least 45 | 54.7 | 56.9 | 53.4 | dacbias |
-| Total power at Cs = 20 pF, both supplies and the reference branch (uW) | 2.0 | 1.84 |  |  | power |
+| Phase margin of the DAC reference loop (deg) | at least 45 | 54.8 | 56.9 | 53.5 | dacbias |
+| Total power at Cs = 20 pF, both supplies and the reference branch (uW) | 2.0 | 1.61 | 1.44 | 1.78 | power |
+| Power from vdd and from vhv at Cs = 20 pF (uW) |  | 0.98, 0.63 | 0.87, 0.57 | 1.08, 0.70 | power |
+| Bias copies within 1 % after power-up (us, project) | 600 | 453 | 515 | 381 | startup |
 | Code shift at 5 pF, vhv from 4.5 to 5.5 V (LSB, stretch) | 1 | 0 | 0 | 0 | supply |
-| Bend from the reference copies, 32 abs(c - d), worst of 20 mismatch draws (LSB, project) | 0.6 |  | 0.45 | 0.40 | mirrors |
-| Held split of the front end at 1.5 and 20 pF (LSB, project) | 1.5 | 0.65 | 1.25 | 0.83 | frontend |
+| Bend from the reference copies, 32 abs(c - d), worst of 20 mismatch draws (LSB, project) | 0.6 |  | 0.48 | 0.29 | mirrors |
+| Held split of the front end at 1.5 and 20 pF (LSB, project) | 1.5 | 0.30 | 0.27 | 0.58 | frontend |
 | DAC full-scale error (LSB, project) | 1.0 | 0.05 | 0.39 | 0.15 | dac |
 | Reference output compliance headroom below vhv (mV, project) | 350 | 190 | 180 | 210 | iref |
 | DNL of the extracted DAC array's bit weights, worst of 20 mismatch draws (LSB) | 0.75 |  | 0.617 | 0.483 | dacweights |
-| DNL, worst of 20 mismatch draws (LSB, model) | 0.75 |  | 0.37 | 0.39 | linearity |
-| INL against the best-fit line, worst of 20 mismatch draws (LSB, model) | 1 |  | 0.67 | 0.47 | linearity |
-| INL without mismatch (LSB, model, project) | 1 | 0.05 |  |  | linearity |
-| ENOB with mismatch and the estimated noise, worst of 20 draws (bit, model, stretch) | at least 7.4 |  | 6.59 | 6.65 | linearity |
-| Untrimmed error with mismatch at 1.5, 5 and 20 pF, worst of 20 draws (LSB, model, no limit) |  |  | 36.0 | 33.8 | linearity |
-| Model code against transistor code at 1.5, 5 and 20 pF (code) | 1 | 0 | 1 | 1 | agreement |
-| Model code against transistor code at the carries cases (code, project) | 1 | 1 | 1 | 1 | carries |
+| DNL, worst of 20 mismatch draws (LSB, model) | 0.75 |  | 0.41 | 0.35 | linearity |
+| INL against the best-fit line, worst of 20 mismatch draws (LSB, model) | 1 |  | 0.35 | 0.27 | linearity |
+| INL without mismatch (LSB, model, project) | 1 | 0.03 |  |  | linearity |
+| ENOB with mismatch and the estimated noise, worst of 20 draws (bit, model, stretch) | at least 7.4 |  | 6.93 | 6.95 | linearity |
+| Untrimmed error of the held code at 1.5, 5 and 20 pF, worst of 20 mismatch draws (LSB, project) | 10 |  | 7.62 | 7.16 | mirrors |
+| Untrimmed conversion error with mismatch at 1.5, 5 and 20 pF, worst of 20 draws (LSB, model, no limit) |  |  | 8.2 | 7.6 | linearity |
+| Noise at 1.5 pF, comparator and both hold nodes, without mismatch (LSB rms, model, estimate) |  | 0.54 |  |  | linearity |
+| Model code against transistor code at 1.5, 5 and 20 pF (code) | 1 | 1 | 0 | 0 | agreement |
+| Model code against transistor code at the carries cases (code, project) | 1 | 1 | 0 | 1 | carries |
 | SAR logic bench, failed checks over every code (cases) | 0 | 0 |  |  | logic |
 | Outputs unknown after reset in Icarus | 0 | 0 |  |  | logic |
 | Worst setup slack of the routed SAR logic, slow and fast Liberty, 5 % derate (ns) | at least 0 | 29997 |  |  | flow |
 | Worst hold slack of the routed SAR logic, slow and fast Liberty, 5 % derate (ns) | at least 0 | 0.106 |  |  | flow |
 | Routing DRC violations of the SAR logic after detailed routing | 0 | 0 |  |  | flow |
 
-Power is judged at typical alone, and mismatch rows at slow and fast. The logic and flow rows are judged once, in the tt column; the flow times the cells at their own slow and fast Liberty corners. The comparator bench runs the real front end, DAC and drivers on x at 1.5 pF, sets the trial code to the held value and trims the net current to +0.5 and -0.5 LSB (about 40 pA). The drawn DAC array covers 71524 um2. The block benches were also run at the crossings of the specified ranges (doc/corners.rst).
+Power is judged at every corner, by the binding row at typical and a project row at slow and fast, and mismatch rows at slow and fast. The logic and flow rows are judged once, in the tt column; the flow times the cells at their own slow and fast Liberty corners. The comparator bench runs the real front end, DAC and drivers on x at 1.5 pF, sets the trial code to the held value and trims the net current to +0.5 and -0.5 LSB (about 40 pA). The drawn DAC array covers 71524 um2. The block benches were also run at the crossings of the specified ranges (rangecdc Corner Crossings).
 
 ## 3 Operation
 
@@ -96,6 +100,8 @@ The commands below do all the set-up on a fresh machine.
 
 ## 5 Open items
 
-signoff/pending holds every row that is not met and every part not built yet. One project row is unmet after the attempts recorded in doc/design_notes.rst: the DAC's trial current, averaged over each integrate window, is 0.45, 0.45, 0.90 LSB (tt, slow, fast) off its settled value against 0.25 LSB, worst in the MSB window at 5 and 20 pF, out of reach after those attempts and kept pending until the whole specification is built. The conversion error itself is at most 0.75 LSB. The first conversion after an electrode step converts within it as well. Two project rows are not built yet and stand in signoff/pending: power at the fast corner, and the worst untrimmed error with mismatch at slow and fast.
+signoff/pending holds every row that is not met and every part not built yet. One project row is unmet after the attempts recorded in the rangecdc Design Notes: the DAC's trial current, averaged over each integrate window, is 0.46, 0.46, 0.91 LSB (tt, slow, fast) off its settled value against 0.25 LSB, worst in the MSB window at 5 and 20 pF, out of reach after those attempts and kept pending until the whole specification is built. The conversion error itself is at most 0.64 LSB. The first conversion after an electrode step converts within it as well. A step from 1.5 pF up to the electrode of 127.8 reads 127 at tt and fast (0.80 LSB, scratch run at f017d15), which the carries bench does not hold (rangecdc Design Notes, section 1.68); it stands in signoff/pending as a case not built yet.
 
-The ENOB stretch row is printed and not met: the model's estimated noise (the comparator's input-referred current noise over each 50 us window and the sampled noise of both hold nodes, each from .noise) is 0.33 LSB rms per decision and about 0.4 LSB rms for each hold node per conversion at 1.5 pF, and the ENOB is 6.59 to 6.84 bits over the 40 draws against 7.4. The untrimmed error with mismatch, which no row bounds, reaches 36 LSB in the worst of the 20 draws (model), mostly from the inversion mirror's gain mismatch, and in the worst draws up to 34 of the 256 codes lie beyond any electrode.
+The ENOB stretch row is printed and not met: the model's estimated noise at 1.5 pF (the comparator's input-referred current noise over each 50 us window, 0.26 LSB rms per decision, and the sampled noise of the Cs and Cr hold nodes, 0.28 and 0.38 LSB rms per conversion, each from .noise) totals 0.54 LSB rms, and the ENOB is 6.93 to 7.05 bits over the 40 draws against 7.4.
+
+Two aims of the design are missed while their rows are met. The power at typical is 1.61 uW against an aim of 1.5 uW (limit 2.0 uW, met at every corner). The untrimmed error of the held code with mismatch is at most 7.62 LSB (slow) and 7.16 LSB (fast) in the mirrors bench's 20 draws against the project's row of 10 LSB and an aim of 6 LSB; the largest part is the PMOS return's gain spread, 1.6 % (slow) and 1.4 % (fast) sigma, because a return of larger units could not be warmed in a two-cycle reset (rangecdc Design Notes, section 1.73). The model's untrimmed conversion error reaches 8.25 LSB (slow) and 7.63 LSB (fast). The whole converter has not been simulated from power-up; the startup bench covers the bias copies alone.
