@@ -15,7 +15,7 @@ also run, outside CI, at the crossings that the specified ranges allow. The
 figures below are from the transistor schematics, with the DAC array
 extracted where a bench holds it, and were made with the command
 
-``tools/crossings.sh signoff/rangecdc.toml iref frontend mirrors dac dacbias comparator_block drivers``
+``tools/crossings.sh signoff/rangecdc.toml iref startup power frontend mirrors dac dacbias comparator_block drivers``
 
 and ``tools/crossings.sh signoff/dac_array.toml dacweights``. The script runs
 ``signoff sim CONFIG BENCH --corner C --at ... --samples 0`` for the first four
@@ -69,38 +69,62 @@ takes no vhv.
      - 200
      - 190
      - 190
+   * - startup
+     - bias copies within 1 % after power-up, us (600)
+     - 433
+     - 460
+     - 482
+     - 410
+     - 447
+     - 447
+   * - power
+     - total at Cs = 20 pF, uW (2.0)
+     - 1.44
+     - 1.79
+     - 1.79
+     - 1.44
+     - 1.62
+     - 1.62
    * - frontend
      - split error, LSB (1.5)
-     - 0.66
-     - 0.66
-     - 1.28
-     - 0.85
+     - 0.37
+     - 0.30
+     - 0.28
      - 0.60
-     - 0.62
+     - 0.30
+     - 0.31
    * - mirrors
      - bend, LSB (0.6)
      - 0.013
-     - 0.002
+     - 0.001
+     - 0.001
+     - 0.056
      - 0.003
-     - 0.057
-     - 0.004
-     - 0.004
+     - 0.003
+   * - mirrors
+     - untrimmed held-code error without mismatch, LSB (10)
+     - 0.09
+     - 0.16
+     - 0.17
+     - 0.17
+     - 0.18
+     - 0.18
    * - dac
      - full-scale error, LSB (1.0)
-     - 0.09
-     - 0.07
-     - 0.04
-     - 0.16
+     - 0.12
+     - 0.05
      - 0.06
-     - 0.06
+     - 0.15
+     - 0.05
+     - 0.05
    * - dacbias
      - phase margin, deg (45)
-     - 59.8
-     - 49.9
-     - 56.9
-     - 53.6
-     - 58.5
-     - 50.7
+     - 59.6
+     - 49.7
+     - 56.8
+     - 53.5
+     - 58.4
+     - 50.6
    * - comparator_block
      - resolve time, us (100)
      - 68.8
@@ -150,14 +174,17 @@ fast, 0 C, below the 45 degree row. The compensation capacitor on the helper
 node was raised from 1.46 to 1.92 pF (rangecdc Design Notes, section 1.41).
 Every other block held its row at every crossing.
 
-The iref, frontend, mirrors, dac and dacbias rows were run again after the
-changes of sections 1.43 to 1.47 and 1.49 (the cascode on the PMOS return's
-copy, the single warm-up switch, the steered charge current, the L 4 um bit
-cascodes and both cascode gate diodes of iref_source), on the schematics of
-the commit that brought section 1.49, and the table gives those figures.
-Against the run at commit 30aa7b3 only the iref headroom (up by 10 to 40 mV)
-and one frontend figure (1.29 to 1.28 LSB) changed. The loop margin at fast, 0 C is
-now 49.9 degrees, lower than the 54.5 degrees after the first fix, mostly
-from the longer bit and reference cascodes. The comparator_block, drivers
-and dacweights rows are from the first pass; their benches hold none of the
-changed blocks.
+The iref, startup, power, frontend, mirrors, dac and dacbias rows were run
+again at commit f017d15, one bench to an invocation of the script, after the
+inversion mirror with its half-bias pair, the 1.8 V side's bias copies taken
+from vdd and their start-up kick (sections 1.73 to 1.75), and the table gives
+those figures. The startup and power benches and the mirrors bench's
+untrimmed error were run at the crossings for the first time; with no
+mismatch drawn the untrimmed error shows only the systematic part. The
+highest power, 1.79 uW, comes at the fast, 0 C and slow, high-supply
+crossings, both with 1.98 V and 5.5 V. The frontend split fell from up to
+1.28 LSB to at most 0.60 LSB, as in the sign-off corners (1.25 to 0.27 LSB
+at slow); the standing biases of the front end now come from the new 1.8 V
+copies, and that cause was not isolated by a run of its own. The loop margin at fast, 0 C is 49.7 degrees.
+The comparator_block, drivers and dacweights rows are from the first pass;
+their benches hold none of the changed blocks.
