@@ -16,6 +16,15 @@ IREF     iref_in  0        51.2n
 RREF     iref_in  0        1g
 CREF     iref_in  0        1p
 
+* starting guess for the reference gate, 0.85 V below vhv (the drop is 0.85,
+* 0.94 and 0.72 V at tt, slow and fast). It is a guess only and changes no figure
+* beyond the fourth digit. In the sign-off runs' hsa mode every point of
+* both sweeps otherwise falls back to gmin stepping, about 9 minutes a
+* corner; with it tt and fast take under a minute, while slow, where the
+* guess is 0.1 V off, still takes about 5 (rangecdc Design Notes, section
+* 1.76)
+.nodeset v(iref_in)={vhv-0.85}
+
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------

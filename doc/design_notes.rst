@@ -879,3 +879,23 @@ off: an inverter on su, which that copy holds at vdd in operation and a
 quarter-unit NMOS on lv_ref pulls low before the copies conduct. The
 startup bench gives 453, 515 and 381 us (tt, slow, fast) at e180578. The
 branch costs about 10 nA more from vhv.
+
+1.76 The whole CI took twice as long
+------------------------------------
+
+The whole CI at f017d15 took about 61 minutes (spec 3381 s) against about
+31 before this round of changes. The iref bench alone took 9 minutes of
+one core a corner: in the hsa mode that the sign-off runs set, every point
+of its two DC sweeps fell back to dynamic gmin stepping (1003 times at tt),
+while the same deck outside that mode, and the bench at 92ab88d in it,
+needed none. A .nodeset on the reference gate iref_in removes the fallback
+when it lies within about 50 mV of the solution: 0.85 V below vhv gives
+28 s at tt and 38 s at fast with the figures unchanged beyond the fourth
+digit, while slow, 0.09 V off, still takes about 5 minutes. A line through
+the slow and fast drops, 17 mV off at tt, brought tt back to 10 minutes, so
+the bench keeps the plain guess. Why each sweep point starts cold in that
+mode was not found. The rest of the added time comes from the power bench
+now run at slow and fast as well, the startup bench, and whole-converter
+transients about 30 % slower than at 92ab88d (power at tt: 195 s against
+150 s of one core, scratch signoff sim of each commit); the cause of that
+slowdown was not isolated.
