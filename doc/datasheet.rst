@@ -33,7 +33,9 @@ transistor schematics, the extracted DAC array or the converter model.
 - ratiometric transfer, no trim
 - 5 V top-plate switches and reference source, 1.8 V current-mode SAR ADC
 - DAC unit array drawn in common-centroid order with a dummy ring
-- valid after a reset of two clock cycles and five warm-up cycles
+- first conversion valid after a reset of two clock cycles and five
+  warm-up cycles once the biases are up; after power-up, for supplies that
+  rise within 10 us, rst_n held low about 0.5 ms longer (section 4)
 
 2 Block Diagram
 ===============
@@ -119,16 +121,24 @@ vss, so the reference source never leaves saturation.
 
 After power-up, the bias copies of the 1.8 V side need up to about 0.5 ms
 to settle (section 6, startup bench), and rst_n must be held low for that
-time plus the reset of two clock cycles. The whole converter has not
-been simulated from power-up: every converter bench starts from an
-operating point.
+time plus the reset of two clock cycles. These times hold for supplies that
+rise within 10 us, counted from the end of the rise. After a rise of 1 ms at
+the slow corner, this reset leaves the first conversion outside the
+specification's 4 LSB at 20 pF, so that conversion is not valid: it read 223
+against 228.75 from equation (5), and the second conversion 229, while the
+DAC bias line was still settling at the first charge cycle (a scratch run of
+the whole converter from power-up with the extracted DAC array, outside the
+benches and CI). The startup bench's supplies rise in 10 us, and it holds
+the bias copies alone. No bench of the project simulates the whole converter
+from power-up; every converter bench starts from an operating point.
 
 The DAC holds the MSB trial (code 128) from the start of the charge cycle.
 The reference copy's gate follows ref while bit 7 is on, so the DAC
 reference settles on each conversion's own I_sum through the charge and
-the first half of the bit-7 cycle, and an electrode that changed in the
-plate reset is converted right the first time. The gate is held only in
-the plate reset and in the warm-up cycles in which S1 is closed.
+the first half of the bit-7 cycle, also in the first conversion after the
+electrode changed in the plate reset. Near the carry into 128 the trial
+current is not settled in the MSB window (section 6). The gate is held only
+in the plate reset and in the warm-up cycles in which S1 is closed.
 
 The plot below shows the second conversion of a 5 pF electrode at typical,
 from the schematics with the extracted DAC array (sign-off run at commit
@@ -287,7 +297,7 @@ project's own.
      - 515
      - 381
      - schematic
-   * - Untrimmed error of the held code at 1.5, 5 and 20 pF, worst of 20 mismatch draws (LSB, project)
+   * - Untrimmed error of the held code in the DC mirrors bench, front end in track, at 1.5, 5 and 20 pF, worst of 20 mismatch draws (LSB, project)
      - 10
      -
      - 7.62
@@ -356,18 +366,23 @@ project's own.
 
 The trial-current row and the ENOB stretch row are not met. The trial
 current's worst window is the MSB's at 5 and 20 pF, the same in both
-conversions. The conversion error stays within 0.64 LSB at every corner,
-also in the first conversion after the electrode steps from 1.5 or 20 pF,
-and every electrode either side of the carries converts to the nearer code,
-within 0.2 LSB of equation (5). Two electrodes read the code next to the
-nearer one: 20 pF at tt (231 against 231.6) and 1.5 pF at fast (67 against
-66.4). A step from
-1.5 pF up to the electrode of 127.8 reads 127 at tt and fast (0.80 LSB,
-a scratch run of that one case at commit f017d15), which the carries bench
-does not hold (rangecdc Design Notes, section 1.68). The codes sit up to 0.64
-LSB from equation (5), so the margin against the 4 LSB limit is about 3.4 LSB
-without mismatch. The ENOB misses its stretch
-limit because of the estimated noise (section 10), not the linearity.
+conversions. The conversion error stays within 0.64 LSB at 1.5, 5 and
+20 pF. Near the carry into 128, an electrode can read the code below the
+nearer one, whether it is still or has just stepped up, because the trial
+current in the MSB window is not settled (trial-current row, unmet). An
+electrode of 127.8 from equation (5) held still reads 127 in both
+conversions at tt and fast (0.80 LSB), and at fast 127.95 reads 127
+(0.95 LSB); a step from 1.5 pF up to 127.8 reads 127 at tt and fast. At
+fast, 64.4 held still reads 65 (0.6 LSB). These come from scratch runs of
+the whole converter outside CI (the step case at commit f017d15), with a
+reset of two clock cycles, 0.5 pF pads and the extracted DAC array. The
+carries bench converts the electrode above each carry only after a step
+down from 20 pF, so it holds none of them (rangecdc Design Notes, section
+1.68). Two electrodes of the convert bench read the code next to the nearer
+one: 20 pF at tt (231 against 231.6) and 1.5 pF at fast (67 against 66.4).
+The specification's 4 LSB holds, with a margin of about 3.4 LSB at 1.5, 5
+and 20 pF without mismatch. The ENOB misses its stretch limit because of the
+estimated noise (section 10), not the linearity.
 
 The transfer curve below gives the model's code at each corner against Cs,
 with the whole converter's codes (schematics with the extracted DAC array,
@@ -495,14 +510,24 @@ table below.
 =====================
 
 The specification judges the conversion error without mismatch, and there
-is no trim. The table below gives the untrimmed error with mismatch: the held
-code, the net current into x in DAC units, against equation (5) taken from
-the same draw's diode currents, over the 20 draws of the mirrors bench at
-each corner (transistor schematics, sign-off run at commit f017d15). The
-project's row bounds the worst draw at 10 LSB; the design aimed at 6 LSB and
-misses that aim. The largest part is the PMOS return to the reference units,
-whose gain spreads with 1.6 % (slow) and 1.4 % (fast) sigma over the draws;
-the inversion mirror's gain spreads with 0.5 % sigma.
+is no trim. The table below gives the held code of the DC mirrors bench in
+track with mismatch: the front end is held in track at DC with bench currents
+in place of the diode currents, and the held code, the net current into x in
+DAC units, is taken against equation (5) of the same draw's diode currents,
+over the bench's 20 draws at each corner (transistor schematics, sign-off run
+at commit f017d15). It understates the converter's untrimmed error with
+mismatch. The whole converter, in hold, reads further from equation (5) in
+the same draws: at slow and 5 pF, with the front end held and x pinned at
+the comparator's trip level, a scratch run outside CI gave a sigma of 4.4 LSB
+and a worst draw of +10.0 LSB, in a draw where the mirrors bench gives
+-1.77 LSB. The mismatch that acts only in the held converter is not traced,
+and no row of the specification covers this error.
+
+The project's row bounds the mirrors bench's worst draw at 10 LSB; the
+design aimed at 6 LSB and misses that aim. In that bench the largest part is
+the PMOS return to the reference units, whose gain spreads with 1.6 % (slow)
+and 1.4 % (fast) sigma over the draws; the inversion mirror's gain spreads
+with 0.5 % sigma.
 
 .. list-table::
    :header-rows: 1
@@ -537,10 +562,11 @@ the inversion mirror's gain spreads with 0.5 % sigma.
      - 2.83
      - 3.53
 
-The converter model gives the same picture for the converted code in the
-linearity bench's 20 draws at each corner of the same run: its worst
-untrimmed error is 8.25 LSB (slow) and 7.63 LSB (fast), both at 20 pF, and in
-the worst draws up to 7 of the 256 codes lie beyond any electrode.
+In the linearity bench's 20 draws at each corner of the same run, the
+converter model's worst untrimmed error of the converted code is 8.25 LSB
+(slow) and 7.63 LSB (fast), both at 20 pF, and in the worst draws up to 7 of
+the 256 codes lie beyond any electrode. The model has not been compared with
+the whole converter with mismatch.
 
 The noise figures below are estimates, because ngspice has no periodic
 noise analysis and its devices are silent in transient. Each comes from

@@ -261,3 +261,10 @@ the fix taken and the run that covers it.
        1.71 and 1.72).
      - linearity bench, ENOB row (stretch) and the noise terms at 1.5 pF
        it prints, and the datasheet's noise table.
+   * - R17
+     - The documents claimed more than runs show: a 1 ms supply rise at
+       slow gave 223 for 228.75; a still 127.8 read 127; the whole
+       converter's mismatch error exceeded the mirrors bench's.
+     - minor
+     - Claims narrowed.
+     - scratch runs only.

@@ -76,7 +76,7 @@ rows=[
 ("INL against the best-fit line, worst of 20 mismatch draws (LSB, model)","1","",sm("inl","slow"),sm("inl","fast"),"linearity"),
 ("INL without mismatch (LSB, model, project)","1",g("inl_typical","tt"),"","","linearity"),
 ("ENOB with mismatch and the estimated noise, worst of 20 draws (bit, model, stretch)","at least 7.4","",smin("enob","slow"),smin("enob","fast"),"linearity"),
-("Untrimmed error of the held code at 1.5, 5 and 20 pF, worst of 20 mismatch draws (LSB, project)","10","",sm("untrimmed_error","slow"),sm("untrimmed_error","fast"),"mirrors"),
+("Untrimmed error of the held code in the DC mirrors bench, front end in track, at 1.5, 5 and 20 pF, worst of 20 mismatch draws (LSB, project)","10","",sm("untrimmed_error","slow"),sm("untrimmed_error","fast"),"mirrors"),
 ("Untrimmed conversion error with mismatch at 1.5, 5 and 20 pF, worst of 20 draws (LSB, model, no limit)","","","{:.1f}".format(max(untrimmed["slow"])),"{:.1f}".format(max(untrimmed["fast"])),"linearity"),
 ("Noise at 1.5 pF, comparator and both hold nodes, without mismatch (LSB rms, model, estimate)","","{:.2f}".format(float(logv("linearity","tt","noise_lsb_1p5_estimate"))),"","","linearity"),
 ("Model code against transistor code at 1.5, 5 and 20 pF (code)","1",*(g("model_agreement",c,"{:.0f}") for c in ("tt","slow","fast")),"agreement"),
@@ -106,5 +106,5 @@ def replace_once(text, pattern, value, what):
 
 t=replace_once(t, r"## 2 Results\n.*?(?=\n## 3 Operation)", "\n".join(out) + "\n", "results section")
 t=replace_once(t, r"is [0-9.]+, [0-9.]+, [0-9.]+ LSB \(tt, slow, fast\)", f"is {settle} LSB (tt, slow, fast)", "settling sentence")
-t=replace_once(t, r"The conversion error itself is at most [0-9.]+ LSB\.", "The conversion error itself is at most {:.2f} LSB.".format(conv), "conversion sentence")
+t=replace_once(t, r"The conversion error at 1\.5, 5 and 20 pF is at most [0-9.]+ LSB\.", "The conversion error at 1.5, 5 and 20 pF is at most {:.2f} LSB.".format(conv), "conversion sentence")
 open(p,"w").write(t)
