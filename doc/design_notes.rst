@@ -899,3 +899,24 @@ now run at slow and fast as well, the startup bench, and whole-converter
 transients about 30 % slower than at 92ab88d (power at tt: 195 s against
 150 s of one core, scratch signoff sim of each commit); the cause of that
 slowdown was not isolated.
+
+The whole CI at 023c96e took about 78 minutes (spec 4400 s), so the .nodeset
+did not shorten it. At f4edfd5, whose changes from 023c96e are documents and
+the pending list alone, the whole CI on a clean clone ran on a host where
+the power bench at tt takes 301 s of one core (signoff sim, the machine
+otherwise idle) against 195 s before, and the iref bench at tt 53 s against
+28 s. It exited 2 after about 104 minutes (spec 5754 s): convert at slow and
+fast, carries at every corner and iref at slow were stopped by their
+30-minute time-outs and gave no value; every other row met its limit, and
+convert at tt gave the figures of the run at f017d15 (0.62 LSB, trial
+current 0.464 LSB, pending). Under the CI's load a whole-converter case took
+about 20 minutes, so the carries bench's eight cases in three workers need
+about an hour, and iref at slow spent its time in gmin stepping at each
+sweep point (603 times before it was stopped). The carries bench only starts
+about 64 minutes into the spec check. Estimated from the work left undone
+when it stopped, the CPU work of the whole CI is about 135 minutes of eight
+cores on that host, beyond CI's 120 minutes, so no order of the benches
+alone makes it fit: the work itself has to shrink. KLU in place of ngspice's
+sparse solver took the power deck at tt from 226 to 195 s with figures
+within 0.002 % (scratch runs outside signoff), too little on its own. Not
+fixed.
