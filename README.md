@@ -79,7 +79,7 @@ Power is judged at every corner, by the binding row at typical and a project row
 
 ## 3 Operation
 
-One conversion takes ten cycles of the 10 kHz clock: one charge cycle, eight bit cycles and one plate-reset cycle. The charge time is 100 us, so the top plate of a 1.5 pF electrode ramps to about 2.5 V. S5 and S6 track only in the second half of the charge cycle, and the SAR adds half an LSB to x so that it rounds. While S1 is open, the charge current is steered to vss, so the reference output never leaves saturation and its shared mirror gate stays still through the decisions; this costs about 0.23 uW from vhv. A reset (rst_n low) of two clock cycles is enough once the biases are up. After power-up, the 1.8 V side's bias copies need up to about 0.5 ms to settle (startup bench), and rst_n must be held low through that time as well. These times hold for supplies that rise within 10 us, counted from the end of the rise. After a rise of 1 ms at the slow corner, this reset leaves the first conversion outside the specification's 4 LSB at 20 pF (223 against 228.75, in a scratch run of the whole converter from power-up outside the benches and CI), so that conversion is not valid. No bench of the project simulates the whole converter from power-up; the startup bench's supplies rise in 10 us, and it holds the bias copies alone. After rst_n rises the logic runs five warm-up cycles, in which sc_interface feeds the DAC reference loop a warm-up current, so the first conversion is valid within these limits.
+One conversion takes ten cycles of the 10 kHz clock: one charge cycle, eight bit cycles and one plate-reset cycle. The charge time is 100 us, so the top plate of a 1.5 pF electrode ramps to about 2.5 V. S5 and S6 track only in the second half of the charge cycle, and the SAR adds half an LSB to x so that it rounds. While S1 is open, the charge current is steered to vss, so the reference output never leaves saturation and its shared mirror gate stays still through the decisions; this costs about 0.23 uW from vhv. A reset (rst_n low) of two clock cycles is enough once the biases are up. After power-up, the 1.8 V side's bias copies need up to about 0.5 ms to settle (startup bench), and rst_n must be held low through that time as well. These times hold for supplies that rise within 10 us, counted from the end of the rise. After a rise of 1 ms at the slow corner, this reset leaves the first conversion outside the specification's 4 LSB at 20 pF (223 against 228.75, in a scratch run of the whole converter from power-up, schematics with the extracted DAC array, outside the benches and CI), so that conversion is not valid. No bench of the project simulates the whole converter from power-up; the startup bench's supplies rise in 10 us, and it holds the bias copies alone. After rst_n rises the logic runs five warm-up cycles, in which sc_interface feeds the DAC reference loop a warm-up current, so the first conversion is valid within these limits.
 
 ## 4 Tools and use
 
@@ -100,8 +100,8 @@ The commands below do all the set-up on a fresh machine.
 
 ## 5 Open items
 
-signoff/pending holds every row that is not met and every part not built yet. One project row is unmet after the attempts recorded in the rangecdc Design Notes: the DAC's trial current, averaged over each integrate window, is 0.46, 0.46, 0.91 LSB (tt, slow, fast) off its settled value against 0.25 LSB, worst in the MSB window at 5 and 20 pF, out of reach after those attempts and kept pending until the whole specification is built. The conversion error at 1.5, 5 and 20 pF is at most 0.64 LSB. Near the carry into 128 it is larger. An electrode of 127.8 reads 127 at tt and fast (0.80 LSB) both when it is held still and after a step up from 1.5 pF, and at fast a still 127.95 reads 127 (0.95 LSB), because the trial current in the MSB window is not settled (scratch runs of the whole converter outside CI; the step case at f017d15). The carries bench converts the electrode above each carry only after a step down from 20 pF, so it holds neither case (rangecdc Design Notes, section 1.68); both stand in signoff/pending as cases not built yet.
+signoff/pending holds every row that is not met and every part not built yet. One project row is unmet after the attempts recorded in the rangecdc Design Notes: the DAC's trial current, averaged over each integrate window, is 0.46, 0.46, 0.91 LSB (tt, slow, fast) off its settled value against 0.25 LSB, worst in the MSB window at 5 and 20 pF, out of reach after those attempts and kept pending until the whole specification is built. The conversion error at 1.5, 5 and 20 pF is at most 0.64 LSB. Near the carry into 128 it is larger. An electrode of 127.8 reads 127 at tt and fast (0.80 LSB) both when it is held still and after a step up from 1.5 pF, and at fast a still 127.95 reads 127 (0.95 LSB), because the trial current in the MSB window is not settled (scratch runs of the whole converter, schematics with the extracted DAC array, outside CI; the step case at f017d15). The carries bench converts the electrode above each carry only after a step down from 20 pF, so it holds neither case (rangecdc Design Notes, section 1.68); both stand in signoff/pending as cases not built yet.
 
 The ENOB stretch row is printed and not met: the model's estimated noise at 1.5 pF (the comparator's input-referred current noise over each 50 us window, 0.26 LSB rms per decision, and the sampled noise of the Cs and Cr hold nodes, 0.28 and 0.38 LSB rms per conversion, each from .noise) totals 0.54 LSB rms, and the ENOB is 6.93 to 7.05 bits over the 40 draws against 7.4.
 
-Two aims of the design are missed while their rows are met. The power at typical is 1.61 uW against an aim of 1.5 uW (limit 2.0 uW, met at every corner). The mirrors bench, which holds the front end in track at DC with bench currents in place of the diode currents, gives an untrimmed error of its held code with mismatch of at most 7.62 LSB (slow) and 7.16 LSB (fast) in its 20 draws, against the project's row of 10 LSB and an aim of 6 LSB; in that bench the largest part is the PMOS return's gain spread, 1.6 % (slow) and 1.4 % (fast) sigma, because a return of larger units could not be warmed in a two-cycle reset (rangecdc Design Notes, section 1.73). These are the mirrors bench's figures, not the converter's: they understate the converter's untrimmed error with mismatch. The whole converter, in hold, reads further from equation (5) in the same draws (at slow and 5 pF a sigma of 4.4 LSB and a worst draw of +10.0 LSB, against 3.09 and -6.20 in the mirrors bench, in a scratch run outside CI), and no row of the specification covers this error. The model's untrimmed conversion error reaches 8.25 LSB (slow) and 7.63 LSB (fast); it has not been compared with the whole converter with mismatch.
+Two aims of the design are missed while their rows are met. The power at typical is 1.61 uW against an aim of 1.5 uW (limit 2.0 uW, met at every corner). The mirrors bench, which holds the front end in track at DC with bench currents in place of the diode currents, gives an untrimmed error of its held code with mismatch of at most 7.62 LSB (slow) and 7.16 LSB (fast) in its 20 draws, against the project's row of 10 LSB and an aim of 6 LSB; in that bench the largest part is the PMOS return's gain spread, 1.6 % (slow) and 1.4 % (fast) sigma, because a return of larger units could not be warmed in a two-cycle reset (rangecdc Design Notes, section 1.73). These are the mirrors bench's figures, not the converter's: they understate the converter's untrimmed error with mismatch. The whole converter, in hold, reads further from equation (5) in the same draws (at slow and 5 pF a sigma of 4.4 LSB and a worst draw of +10.0 LSB, against 3.09 and -6.20 in the mirrors bench, in a scratch run of the transistor schematics outside CI), and no row of the specification covers this error. The model's untrimmed conversion error reaches 8.25 LSB (slow) and 7.63 LSB (fast); it has not been compared with the whole converter with mismatch.
