@@ -520,8 +520,9 @@ mismatch. The whole converter, in hold, reads further from equation (5) in
 the same draws: at slow and 5 pF, with the front end held and x pinned at
 the comparator's trip level, a scratch run of the transistor schematics
 outside CI gave a sigma of 4.4 LSB and a worst draw of +10.0 LSB, in a draw
-where the mirrors bench gives -1.77 LSB. The mismatch that acts only in the held converter is not traced,
-and no row of the specification covers this error.
+where the mirrors bench gives -1.77 LSB. The mismatch that acts only in the
+held converter is not traced, and no row of the specification covers this
+error.
 
 The project's row bounds the mirrors bench's worst draw at 10 LSB; the
 design aimed at 6 LSB and misses that aim. In that bench the largest part is
