@@ -89,7 +89,7 @@ The commands below do all the set-up on a fresh machine.
 
 | Command | Action |
 |---|---|
-| `make demo` | builds the netlists and the logic, converts the three electrodes and a short-reset case at typical (about 10 minutes), and ends with a table of each case's Cs, the circuit's Cr, both codes, equation (5) and the error, followed by the bench's rows that missed their limits |
+| `make demo` | builds the netlists and the logic, converts the three electrodes and a short-reset case at typical (10 to 20 minutes, depending on the host), and ends with a table of each case's Cs, the circuit's Cr, both codes, equation (5) and the error, followed by the bench's rows that missed their limits |
 | `make logic-bench` | runs the SAR logic in Icarus against the model's comparator decisions for every code, and the reset test |
 | `make flow` | runs the SAR logic through the sky130hd OpenROAD flow into build/flow and prints its slack and routing figures |
 | `make check` | runs the tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
