@@ -2,7 +2,8 @@
 * Case deck for rangecdc.run_cases, which adds the corner, the cells and the
 * parameters cs and vhv_bench, and runs it in a folder of its own. A case may
 * also set trst, the end of reset, the number of conversions, an electrode
-* cs0 converted first, and the pads of the electrode's terminals.
+* cs0 converted first, the pads of the electrode's terminals, and tmax, the
+* largest time step.
 .include $ROOT/design/cdc_core.spice
 .include $ROOT/benches/cdc_bench.inc
 .model sar_logic_model d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
@@ -19,6 +20,16 @@ xbench vhv vdd 0 code7 code6 code5 code4 code3 code2 code1 code0 valid cdc_bench
 .csparam stepdown={cs0 > cs ? 1 : 0}
 .csparam stepped={cs0 > 0 ? 1 : 0}
 .csparam tstop={ceil((trst + 0.1u)/100u)*100u + 0.42m + conversions*1m}
+
+* Between clock edges the step grows to tmax; the solver's truncation error
+* control sets the steps through every edge. A case whose figures average
+* the recorded bit currents over the integrate windows sets 0.5 us.
+.param tmax=2u
+.csparam tmaxstep={tmax}
+
+* KLU in place of the default sparse solver takes about a quarter off the
+* run with the same codes (rangecdc Design Notes, section 1.77).
+.options klu
 
 .control
 set filetype=binary
@@ -38,7 +49,7 @@ save @m.xbench.xcore.xsteer.xmcu3.msky130_fd_pr__nfet_01v8[id]
 save @m.xbench.xcore.xsteer.xmcu2.msky130_fd_pr__nfet_01v8[id]
 save @m.xbench.xcore.xsteer.xmcu1.msky130_fd_pr__nfet_01v8[id]
 save @m.xbench.xcore.xsteer.xmcu0.msky130_fd_pr__nfet_01v8[id]
-tran 0.5u $&tstop
+tran 0.5u $&tstop 0 $&tmaxstep
 
 * Cr is read off the converter's own MIM capacitor at this corner
 let crv = @c.xbench.xcore.xsc.xcr.c1[capacitance]

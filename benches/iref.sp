@@ -17,12 +17,12 @@ RREF     iref_in  0        1g
 CREF     iref_in  0        1p
 
 * starting guess for the reference gate, 0.85 V below vhv (the drop is 0.85,
-* 0.94 and 0.72 V at tt, slow and fast). It is a guess only and changes no figure
-* beyond the fourth digit. In the sign-off runs' hsa mode every point of
-* both sweeps otherwise falls back to gmin stepping, about 9 minutes a
-* corner; with it tt and fast take under a minute, while slow, where the
-* guess is 0.1 V off, still takes about 5 (rangecdc Design Notes, section
-* 1.76)
+* 0.94 and 0.72 V at tt, slow and fast). It is a guess only and changes no
+* figure beyond the fourth digit. In the sign-off runs' hsa mode ngspice
+* solves every sweep point from a cold start, and a guess within a few mV of
+* the solution spares each point gmin stepping: tt and fast take well under
+* a minute, while slow, 0.09 V off, still steps at every point (rangecdc
+* Design Notes, sections 1.76 and 1.77)
 .nodeset v(iref_in)={vhv-0.85}
 
 * ----------------------------------------------------------------------------
@@ -107,24 +107,27 @@ echo "unit_vds_mv = $&unit_vds_mv"
 echo "gate_v = $&gate_v"
 echo "pcas_v = $&pcas_v"
 
-* output sweep
-dc vout 0 6 0.01
+* output at 0 V, for the low end of the sweep. A vector belongs to the plot
+* of its analysis, so what a later sweep needs is kept as a variable.
+dc vout 0 0.01 0.01
+let value = i(vout)[0]
+set low_current = $&value
+
+* output swept from 2.5 V to 50 mV above vhv. In the sign-off runs' hsa mode
+* ngspice solves every sweep point from a cold start, so the sweep covers
+* only the span that the compliance figure reads (rangecdc Design Notes,
+* section 1.77).
+let sweep_top = v(vhv)[0] + 0.05
+dc vout 2.5 $&sweep_top 0.01
 let iswp  = i(vout)
 let vswp  = v(iref_out)
 let top   = v(vhv)[0]
-let nom   = 0
-let index = 0
+let nom   = iswp[0]
 let count = length(vswp)
-while index < count
-  if vswp[index] < 2.5005
-    let nom = iswp[index]
-  end
-  let index = index + 1
-end
 
 * highest output voltage from 2.5 V upwards still within 0.5 %
 let compliance = -1
-let index = 250
+let index = 0
 let inside = 1
 while index < count
   if vswp[index] > top
@@ -138,30 +141,24 @@ while index < count
   end
   let index = index + 1
 end
-let low_error_pct = 100*(iswp[0] - nom)/nom
+let low_error_pct = 100*($low_current - nom)/nom
 let headroom_mv   = 1000*(top - compliance)
 echo "compliance_v = $&compliance"
 echo "compliance_headroom_mv = $&headroom_mv"
 echo "low_end_error_pct = $&low_error_pct"
 
-* ib_sub swept upwards from ref's level; the 1.8 V copies must stay within
-* 0.5 % up to the copy headroom below vdd
-dc vsub 0 2 0.005
+* ib_sub swept upwards from 0.5 V below vdd, ref's level; the 1.8 V copies
+* must stay within 0.5 % up to the copy headroom below vdd
+let sub_from = v(vdd)[0] - 0.5
+let sub_to   = v(vdd)[0] + 0.01
+dc vsub $&sub_from $&sub_to 0.005
+let rail   = v(vdd)[0]
 let isub   = i(vsub)
 let vsubs  = v(ib_sub)
-let rail   = v(vdd)[0]
-let nom    = 0
-let index  = 0
+let nom    = isub[0]
 let count  = length(vsubs)
-while index < count
-  if vsubs[index] < rail - 0.4995
-    let nom   = isub[index]
-    let start = index
-  end
-  let index = index + 1
-end
 let copy_top = -1
-let index  = start
+let index  = 0
 let inside = 1
 while index < count
   if vsubs[index] > rail

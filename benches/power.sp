@@ -7,9 +7,14 @@ vdd vdd 0 {vdd}
 vhv vhv 0 {vhv}
 xbench vhv vdd 0 code7 code6 code5 code4 code3 code2 code1 code0 valid cdc_bench cs=20p
 
+* KLU in place of the default sparse solver, and a largest step of 2 us
+* between clock edges, take about 40 % off the run; total power moves by
+* 0.005 % (rangecdc Design Notes, section 1.77)
+.options klu
+
 .control
 save i(vdd) i(vhv)
-tran 0.5u 3.0m
+tran 0.5u 3.0m 0 2u
 
 * second conversion, 2.0 to 3.0 ms; the reference branch draws from vhv
 meas tran idd_avg avg i(vdd) from=2.0m to=3.0m

@@ -63,6 +63,10 @@ cw_x  x   0 15f
 cw_is is  0 8f
 cw_rf ref 0 10f
 
+* KLU in place of the default sparse solver takes about a quarter off the
+* run (rangecdc Design Notes, section 1.77)
+.options klu
+
 .control
 set filetype=ascii
 save v(comp) i(vprobe) i(vref)

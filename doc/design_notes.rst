@@ -920,3 +920,59 @@ alone makes it fit: the work itself has to shrink. KLU in place of ngspice's
 sparse solver took the power deck at tt from 226 to 195 s with figures
 within 0.002 % (scratch runs outside signoff), too little on its own. Not
 fixed.
+
+1.77 The bench work was cut for the slower host
+-----------------------------------------------
+
+Section 1.76 left the whole CI beyond CI's 120 minutes on the slower host,
+with whole-converter benches and iref at slow stopped by their time-outs.
+Three kinds of run took most of the time: the whole-converter transients,
+the iref bench's DC sweeps and the linearity bench's draws.
+
+Whole-converter transients. In a 5 pF conversion about two thirds of the
+time points lie within a few microseconds of a clock edge, where the
+drivers switch in nanoseconds (2933 of 5102 steps below 10 ns, scratch run
+at tt), so a longer step between edges saves less than the linear solver
+does. Scratch runs of the power deck at tt, five at once on this host, took
+311 s as committed (30371 Newton iterations), 241 s with KLU, 251 s with a
+largest step of 2 us, 240 s with 5 us and 179 s with KLU and 5 us; the total
+power was 1.61357 uW within 0.005 % in each. The converter case deck now
+runs KLU with a largest step of 2 us, and the power deck the same (192 s at
+tt in signoff sim, 1.6135 uW). The convert bench keeps a 0.5 us step,
+because its trial-current figure averages the recorded bit currents over
+each integrate window: at tt a 5 us step moved that figure from 0.464 to
+0.489 LSB and a 2 us step to 0.470 LSB, with the same codes and errors
+(signoff sim of the convert bench in scratch copies). The hold and
+comparator decks run KLU alone. With the committed decks, signoff sim at tt
+gave the figures of the run at f017d15 for carries (0.62 LSB, code delta 1,
+416 s for its eight cases) and agreement (code delta 1, 120 s).
+
+iref. In the hsa mode of the sign-off runs every point of a DC sweep starts
+from a cold operating point: the first sweep took 53578 Newton iterations
+(129 s, with itl2 = 500 and no starting guess) against 1395 (2.6 s) for the
+same deck outside that mode, scratch runs at slow. The gate guess of section
+1.76 suits tt and fast; at slow every point still fell back to gmin stepping
+(485 s). An exact guess for slow took its first sweep to 38 s, but a guess
+per corner would be a table of the three corners in the bench, and itl2 =
+500 without a guess took slow to 226 s and tt and fast beyond 4 minutes.
+The two sweeps now cover only what their figures read, 2.5 V to 50 mV above
+vhv and 0.5 V below vdd to 10 mV above it, with the point at 0 V in a sweep
+of its own: signoff sim took 203 s at slow and 23 s at tt, with the same
+figures (180 and 145 mV at slow, 190 and 155 mV at tt, the low-end error at
+tt 0.17563 % against 0.175574 %).
+
+Linearity. Each draw runs fifteen cold operating points (two ops, three
+stepped ops, and those of three noise, six AC and one transient analysis).
+At slow Newton fails within its 500 iterations at each and gmin stepping
+follows, so a draw takes 169 s at slow (signoff sim, no mismatch). Scratch
+runs of its first five operating points at slow took 53 s as committed,
+35 s with noopiter (but 30 s against 19 s at tt), 38 s with itl1 = 100, and
+19 s with the exact gate guess, which lost its gain with a mismatch draw
+(49 s against 48 s). None was kept; the bench's 41 runs remain the largest
+single share of the CI after the whole-converter benches. Folding the draw's
+analyses onto fewer operating points is not done.
+
+Time-outs. Under the whole run's load a converter case takes several times
+its time alone, so the command benches of the whole converter now have 60
+minutes each (hold and power 40, linearity 20) in place of 20 to 30. The
+time-outs guard against a hung run, and no figure depends on them.
