@@ -231,7 +231,11 @@ schematic with estimated wire loads, except the DAC unit array, which is the
 netlist extracted from its drawn layout. Rows marked model come from the
 converter model (section 11), with its parameters taken from the transistor
 blocks at the same corner and mismatch draw. Rows marked project are the
-project's own.
+project's own. After that run the benches changed their solver settings and
+the iref bench its sweep spans, with no change to a circuit; the whole
+sign-off run at commit 0c04d69 gave the same figures to the precision of
+this table, except the hold drift at fast, 0.270 LSB, and the comparator
+resolve time at fast, 80.2 us (rangecdc Design Notes, section 1.77).
 
 .. list-table::
    :header-rows: 1

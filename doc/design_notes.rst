@@ -976,3 +976,19 @@ Time-outs. Under the whole run's load a converter case takes several times
 its time alone, so the command benches of the whole converter now have 60
 minutes each (hold and power 40, linearity 20) in place of 20 to 30. The
 time-outs guard against a hung run, and no figure depends on them.
+
+The whole CI at 0c04d69, on a clean clone with an empty HOME on this host,
+exited 0 after 4830 s (spec 4485 s, faults 292 s): every row met its limit
+but the pending trial-current row, with the figures of the run at f017d15
+except two in the last digit (hold drift at fast 0.270 against 0.269 LSB,
+comparator resolve time at fast 80.2 against 80.1 us). The run folders'
+times show where the 75 minutes of the spec check went: the specification's
+converter benches and dacbias ran from the start to minute 25, the
+linearity bench's 40 draws held all eight cores for about 18 minutes after
+them, and the carries bench, whose runs are queued after those of the
+specification's rows and the blocks' rows, ran from minute 51 to minute 75
+with most of the machine. The CI is thus about 80 minutes on eight cores, against the
+aim of about 30, and its work would not fit CI's 120 minutes on two cores.
+Putting the project's longest rows first shortens only the tail, by an
+estimated 7 minutes, so it was not done; the work itself has to shrink
+further, most of all in the linearity draws and the whole-converter cases.

@@ -36,7 +36,7 @@ The converter model (rangecdc/model.py) computes the code from the converter's c
 
 ## 2 Results
 
-The figures below come from one whole `signoff run` of signoff/rangecdc.toml and signoff/dac_array.toml, as `make check` runs them, at commit f017d15, in ngspice 45. Every block is a transistor schematic with estimated wire loads except the DAC unit array, which is the netlist extracted from its drawn layout (parasitic capacitance only). The rows marked model come from the converter model, whose parameters are taken from a simulation of the transistor blocks at the same corner and mismatch draw in the same bench run. The corners are tt (1.8 V, 5.0 V, 27 C), slow (ss, 1.62 V, 4.5 V, 0 C, res and cap high) and fast (ff, 1.98 V, 5.5 V, 70 C, res and cap low). Rows marked project are the project's own. tools/readme_results.py wrote the table from that run's values.
+The figures below come from one whole `signoff run` of signoff/rangecdc.toml and signoff/dac_array.toml, as `make check` runs them, at commit 0c04d69, in ngspice 45. Every block is a transistor schematic with estimated wire loads except the DAC unit array, which is the netlist extracted from its drawn layout (parasitic capacitance only). The rows marked model come from the converter model, whose parameters are taken from a simulation of the transistor blocks at the same corner and mismatch draw in the same bench run. The corners are tt (1.8 V, 5.0 V, 27 C), slow (ss, 1.62 V, 4.5 V, 0 C, res and cap high) and fast (ff, 1.98 V, 5.5 V, 70 C, res and cap low). Rows marked project are the project's own. tools/readme_results.py wrote the table from that run's values.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -46,9 +46,9 @@ The figures below come from one whole `signoff run` of signoff/rangecdc.toml and
 | Conversion error either side of the carries into 64, 128, 160 and 192, both conversions, the second after an electrode step from 1.5 or 20 pF (LSB, project) | 0.78 | 0.62 | 0.36 | 0.64 | carries |
 | Sampling edges with comp between 10 and 90 % of vdd (project) | 0 | 0 | 0 | 0 | convert |
 | Trial-current error in the integrate windows against the settled DAC (LSB, project, unmet) | 0.25 | 0.46 | 0.46 | 0.91 | convert |
-| Drift of the held difference, worst of 1.5 and 20 pF (LSB) | 2 | 0.027 | 0.032 | 0.269 | hold |
+| Drift of the held difference, worst of 1.5 and 20 pF (LSB) | 2 | 0.027 | 0.032 | 0.270 | hold |
 | Lowest sc_interface node from the first conversion on (V, project) | at least -0.2 | -0.141 | -0.115 | -0.172 | hold |
-| Comparator resolve time at +0.5 and -0.5 LSB, from the start of the bit cycle (us) | 100 | 71.0 | 68.2 | 80.1 | comparator |
+| Comparator resolve time at +0.5 and -0.5 LSB, from the start of the bit cycle (us) | 100 | 71.0 | 68.2 | 80.2 | comparator |
 | Comparator block resolve time, worst of 20 mismatch draws (us, project) | 100 |  | 69.42 | 84.57 | comparator_block |
 | Phase margin of the DAC reference loop (deg) | at least 45 | 54.8 | 56.9 | 53.5 | dacbias |
 | Total power at Cs = 20 pF, both supplies and the reference branch (uW) | 2.0 | 1.61 | 1.44 | 1.78 | power |
@@ -93,7 +93,7 @@ The commands below do all the set-up on a fresh machine.
 | `make logic-bench` | runs the SAR logic in Icarus against the model's comparator decisions for every code, and the reset test |
 | `make flow` | runs the SAR logic through the sky130hd OpenROAD flow into build/flow and prints its slack and routing figures |
 | `make check` | runs the tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
-| `bash .ci/run` | installs what the checks use and runs `make check` |
+| `bash .ci/run` | installs what the checks use and runs `make check` (about 80 minutes on eight cores of the build machine, 4830 s at commit 0c04d69) |
 | `make parasitics` | runs the hold bench at every corner with extra pad capacitance on top or sense and writes doc/parasitics.txt (about an hour, outside CI) |
 
 `make demo` reads the table and the missed rows from the run's own files in build/signoff/rangecdc.sim.convert, because `signoff sim` exits 1 when a row misses as well as when the bench fails. A missed row (the trial-current row, for one) is printed and the demo still exits 0. The demo fails only when a conversion did not run: a case with no record, a code that is missing or unreadable, or a row that the bench gave no value.
@@ -105,3 +105,5 @@ signoff/pending holds every row that is not met and every part not built yet. On
 The ENOB stretch row is printed and not met: the model's estimated noise at 1.5 pF (the comparator's input-referred current noise over each 50 us window, 0.26 LSB rms per decision, and the sampled noise of the Cs and Cr hold nodes, 0.28 and 0.38 LSB rms per conversion, each from .noise) totals 0.54 LSB rms, and the ENOB is 6.93 to 7.05 bits over the 40 draws against 7.4.
 
 Two aims of the design are missed while their rows are met. The power at typical is 1.61 uW against an aim of 1.5 uW (limit 2.0 uW, met at every corner). The mirrors bench, which holds the front end in track at DC with bench currents in place of the diode currents, gives an untrimmed error of its held code with mismatch of at most 7.62 LSB (slow) and 7.16 LSB (fast) in its 20 draws, against the project's row of 10 LSB and an aim of 6 LSB; in that bench the largest part is the PMOS return's gain spread, 1.6 % (slow) and 1.4 % (fast) sigma, because a return of larger units could not be warmed in a two-cycle reset (rangecdc Design Notes, section 1.73). These are the mirrors bench's figures, not the converter's: they understate the converter's untrimmed error with mismatch. The whole converter, in hold, reads further from equation (5) in the same draws (at slow and 5 pF a sigma of 4.4 LSB and a worst draw of +10.0 LSB, against 3.09 and -6.20 in the mirrors bench, in a scratch run of the transistor schematics outside CI), and no row of the specification covers this error. The model's untrimmed conversion error reaches 8.25 LSB (slow) and 7.63 LSB (fast); it has not been compared with the whole converter with mismatch.
+
+signoff/pending also records the time of the whole CI: about 80 minutes on eight cores of the build machine (4830 s at commit 0c04d69) against an aim of about 30, most of it in the linearity bench's mismatch draws and the whole-converter cases (rangecdc Design Notes, section 1.77).
