@@ -27,8 +27,9 @@ xbench vhv vdd 0 code7 code6 code5 code4 code3 code2 code1 code0 valid cdc_bench
 .param tmax=2u
 .csparam tmaxstep={tmax}
 
-* KLU in place of the default sparse solver takes about a quarter off the
-* run with the same codes (rangecdc Design Notes, section 1.77).
+* KLU in place of the default sparse solver took about a quarter off the
+* power deck's run, and the convert bench read the same codes with it
+* (rangecdc Design Notes, section 1.77).
 .options klu
 
 .control

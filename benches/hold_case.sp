@@ -43,8 +43,9 @@ cw_x  x     0 15f
 cw_is is    0 8f
 cw_rf ref   0 10f
 
-* KLU in place of the default sparse solver takes about a quarter off the
-* run (rangecdc Design Notes, section 1.77)
+* KLU in place of the default sparse solver, as in the converter case
+* deck, where it took about a quarter off the power deck's run (rangecdc
+* Design Notes, section 1.77)
 .options klu
 
 .control

@@ -8,8 +8,8 @@ vhv vhv 0 {vhv}
 xbench vhv vdd 0 code7 code6 code5 code4 code3 code2 code1 code0 valid cdc_bench cs=20p
 
 * KLU in place of the default sparse solver, and a largest step of 2 us
-* between clock edges, take about 40 % off the run; total power moves by
-* 0.005 % (rangecdc Design Notes, section 1.77)
+* between clock edges, took the run at tt from 301 to 192 s, with the
+* total power 0.0025 % lower (rangecdc Design Notes, section 1.77)
 .options klu
 
 .control

@@ -938,12 +938,13 @@ does. Scratch runs of the power deck at tt, five at once on this host, took
 largest step of 2 us, 240 s with 5 us and 179 s with KLU and 5 us; the total
 power was 1.61357 uW within 0.005 % in each. The converter case deck now
 runs KLU with a largest step of 2 us, and the power deck the same (192 s at
-tt in signoff sim, 1.6135 uW). The convert bench keeps a 0.5 us step,
-because its trial-current figure averages the recorded bit currents over
-each integrate window: at tt a 5 us step moved that figure from 0.464 to
-0.489 LSB and a 2 us step to 0.470 LSB, with the same codes and errors
-(signoff sim of the convert bench in scratch copies). The hold and
-comparator decks run KLU alone. With the committed decks, signoff sim at tt
+tt in signoff sim against 301 s with the earlier deck, 1.6135 uW). The
+convert bench keeps a 0.5 us step, because its trial-current figure
+averages the recorded bit currents over each integrate window: at tt, with
+KLU, a 5 us step gave 0.489 LSB and a 2 us step 0.470 LSB against 0.464 LSB
+in the run at f017d15, with the same codes and errors (signoff sim of the
+convert bench in scratch copies). The hold and comparator decks run KLU
+alone. With the committed decks, signoff sim at tt
 gave the figures of the run at f017d15 for carries (0.62 LSB, code delta 1,
 416 s for its eight cases) and agreement (code delta 1, 120 s).
 
@@ -987,8 +988,9 @@ converter benches and dacbias ran from the start to minute 25, the
 linearity bench's 40 draws held all eight cores for about 18 minutes after
 them, and the carries bench, whose runs are queued after those of the
 specification's rows and the blocks' rows, ran from minute 51 to minute 75
-with most of the machine. The CI is thus about 80 minutes on eight cores, against the
-aim of about 30, and its work would not fit CI's 120 minutes on two cores.
+with most of the machine. The CI is thus about 80 minutes on eight cores,
+against the aim of about 30, and its work would not fit CI's 120 minutes on
+two cores.
 Putting the project's longest rows first shortens only the tail, by an
 estimated 7 minutes, so it was not done; the work itself has to shrink
 further, most of all in the linearity draws and the whole-converter cases.

@@ -106,4 +106,4 @@ The ENOB stretch row is printed and not met: the model's estimated noise at 1.5 
 
 Two aims of the design are missed while their rows are met. The power at typical is 1.61 uW against an aim of 1.5 uW (limit 2.0 uW, met at every corner). The mirrors bench, which holds the front end in track at DC with bench currents in place of the diode currents, gives an untrimmed error of its held code with mismatch of at most 7.62 LSB (slow) and 7.16 LSB (fast) in its 20 draws, against the project's row of 10 LSB and an aim of 6 LSB; in that bench the largest part is the PMOS return's gain spread, 1.6 % (slow) and 1.4 % (fast) sigma, because a return of larger units could not be warmed in a two-cycle reset (rangecdc Design Notes, section 1.73). These are the mirrors bench's figures, not the converter's: they understate the converter's untrimmed error with mismatch. The whole converter, in hold, reads further from equation (5) in the same draws (at slow and 5 pF a sigma of 4.4 LSB and a worst draw of +10.0 LSB, against 3.09 and -6.20 in the mirrors bench, in a scratch run of the transistor schematics outside CI), and no row of the specification covers this error. The model's untrimmed conversion error reaches 8.25 LSB (slow) and 7.63 LSB (fast); it has not been compared with the whole converter with mismatch.
 
-signoff/pending also records the time of the whole CI: about 80 minutes on eight cores of the build machine (4830 s at commit 0c04d69) against an aim of about 30, most of it in the linearity bench's mismatch draws and the whole-converter cases (rangecdc Design Notes, section 1.77).
+signoff/pending also records that the whole CI (section 4) runs well beyond its aim of about 30 minutes on eight cores, most of it in the linearity bench's mismatch draws and the whole-converter cases (rangecdc Design Notes, section 1.77).
